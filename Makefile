@@ -1,0 +1,48 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+BUILD := build
+RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
+VVP := $(BUILD)/rtl/sar_ctrl_cosim.vvp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONVERSION_LOG := $(BUILD)/signoff/ottsar.sim.conversion/spec/conversion/tt/command.log
+
+.PHONY: all convert rtl unit logic test signoff pending clean
+
+all: convert
+
+convert: rtl
+	$(SIGNOFF) sim signoff/ottsar.toml conversion --corner tt
+	@grep '^# level' $(CONVERSION_LOG)
+
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+logic: rtl
+	mkdir -p $(BUILD)/tests
+	iverilog -g2012 -Wall -o $(BUILD)/tests/sar_ctrl_search_tb.vvp rtl/sar_ctrl.sv tests/sar_ctrl_search_tb.sv
+	vvp -n $(BUILD)/tests/sar_ctrl_search_tb.vvp
+
+signoff: rtl
+	@mkdir -p $(BUILD); status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
+	  code=$${PIPESTATUS[0]}; \
+	  verdict=$$(tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	  [ $$code -eq 0 ] || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending, open items:"
+	@cat signoff/pending
+
+test: rtl unit logic signoff pending
+
+clean:
+	rm -rf $(BUILD)

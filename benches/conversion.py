@@ -1,0 +1,229 @@
+"""Conversion bench: reset, delay search, then 16 DC levels on the whole converter.
+
+Runs from the project root under signoff (SIGNOFF_* set) or by hand with
+--header and --netlist. Prints its figures as `name = value` lines and exits
+non-zero when the simulation or a measurement fails.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from scripts import adc_measure as measure  # noqa: E402
+from scripts.spice_raw import read_raw, signal  # noqa: E402
+
+PERIOD = 200e-9
+FIRST_EDGE = 100e-9
+RESET_RELEASE = 41e-9
+SEARCH_CONVERSIONS = 9
+LEVELS = 16
+SOURCE_OHMS = 100
+BITS = [f"data{k}" for k in range(9, -1, -1)]
+HIGH_PLATE = "xdut.xdac.xph.bottom8"
+LOW_PLATE = "xdut.xdac.xpl.bottom8"
+
+
+def level_order():
+    """Levels from -1.45 V to +1.45 V, applied alternately from the two ends."""
+    levels = np.linspace(-1.45, 1.45, LEVELS)
+    order = []
+    low, high = 0, LEVELS - 1
+    while low <= high:
+        order.append(levels[low])
+        if high != low:
+            order.append(levels[high])
+        low, high = low + 1, high - 1
+    return np.array(order)
+
+
+def edge_time(index):
+    """Rising clk edge that starts conversion index (1 is the first after reset)."""
+    return FIRST_EDGE + (index - 1) * PERIOD
+
+
+def input_pwl(vcmi, sign, schedule):
+    points = [(0.0, vcmi)]
+    for start, vdiff in schedule:
+        if start <= 0:
+            points = [(0.0, vcmi + sign * vdiff / 2)]
+            continue
+        value = vcmi + sign * vdiff / 2
+        points.append((start, points[-1][1]))
+        points.append((start + 1e-9, value))
+    return " ".join(f"{t:.4e} {v:.6f}" for t, v in points)
+
+
+def bus(prefix, count):
+    return " ".join(f"{prefix}{k}" for k in range(count - 1, -1, -1))
+
+
+def cosim_include():
+    """The controller's wrapper, pointed at the vvp built in this tree."""
+    text = (ROOT / "benches" / "sar_ctrl_cosim.inc").read_text()
+    if "$ROOT/build/rtl/sar_ctrl_cosim.vvp" not in text:
+        raise SystemExit("conversion: sar_ctrl_cosim.inc no longer names its vvp as expected")
+    return text.replace("$ROOT", str(ROOT))
+
+
+def write_deck(path, header, netlist, cosim, vcmi, vdd, schedule, stop):
+    first_level = SEARCH_CONVERSIONS + 1
+    ports = (f"{bus('up', 9)} {bus('dn', 9)} ring_en track_req {bus('code', 4)}")
+    probes = ["clk", "ckb", "drive", "track_req", "cal_done", "valid", "vinp", "vinn",
+              "xdut.top_p", "xdut.top_n", "xdut.vcm", HIGH_PLATE, LOW_PLATE] + BITS
+    saves = " ".join(f"v({name})" for name in probes)
+    deck = f"""ottsar conversion bench
+.include {header}
+.include {netlist}
+.include {ROOT / 'cells' / 'ottsar.spice'}
+.include {cosim}
+
+vsupply vdd 0 {{vdd}}
+vref_p vrefp_source 0 {{vrefp}}
+rref_p vrefp_source vrefp {SOURCE_OHMS}
+vref_n vrefn_source 0 {{vrefn}}
+rref_n vrefn_source vrefn {SOURCE_OHMS}
+
+vin_p vinp_source 0 pwl({input_pwl(vcmi, 1, schedule)})
+rin_p vinp_source vinp {SOURCE_OHMS}
+vin_n vinn_source 0 pwl({input_pwl(vcmi, -1, schedule)})
+rin_n vinn_source vinn {SOURCE_OHMS}
+
+vclock clk_source 0 pulse(0 {{vdd}} {FIRST_EDGE - 0.5e-9:.4e} 1n 1n 99n {PERIOD:.4e})
+rclock clk_source clk {SOURCE_OHMS}
+vreset rst_n 0 pwl(0 0 {RESET_RELEASE - 1e-9:.4e} 0 {RESET_RELEASE:.4e} {{vdd}})
+
+xdut vinp vinn vrefp vrefn clk ckb dec {ports} vdd 0 ottsar
+xctrl clk rst_n ckb dec {ports} {bus('data', 10)} valid cal_done vdd 0 sar_ctrl_cosim
+
+.control
+set num_threads=1
+set filetype=binary
+* xspice would cut trtol to 1 for the bridges; their edges are 0.2 ns, so the default is kept
+set xtrtol=7
+option klu
+option bypass=1
+save {saves} i(vsupply) i(vref_p) i(vref_n)
+tran 0.1n {stop:.4e}
+write conversion.raw
+.endc
+.end
+"""
+    path.write_text(deck)
+    return first_level
+
+
+def figures(raw, vdd, vrefp, vrefn, schedule, first_level):
+    time = signal(raw, "time")
+    half = vdd / 2
+    wave = lambda name: signal(raw, f"v({name})")  # noqa: E731
+
+    edges = measure.crossings(time, wave("clk"), half, "rise")
+    if edges.size < first_level + LEVELS:
+        raise measure.MeasureError(f"{edges.size} clk edges, {first_level + LEVELS} needed")
+
+    done = measure.crossings(time, wave("cal_done"), half, "rise")
+    done_at = done[0] if done.size else np.inf
+    cal = measure.conversions_before(edges, RESET_RELEASE, done_at, 10e-9)
+
+    bits = [wave(name) for name in BITS]
+    codes, scaling, invalid, high_error, low_error = [], [], [], [], []
+    level_edges = edges[first_level - 1:first_level - 1 + LEVELS + 1]
+    ckb_rises = measure.crossings(time, wave("ckb"), half, "rise")
+    for index, (start, stop) in enumerate(zip(level_edges[:-1], level_edges[1:])):
+        sampled = start - 0.2e-9
+        high_error.append(measure.level_at(time, wave(HIGH_PLATE), sampled)
+                          - measure.level_at(time, wave("vinp"), sampled))
+        low_error.append(measure.level_at(time, wave(LOW_PLATE), sampled)
+                         - measure.level_at(time, wave("xdut.vcm"), sampled))
+        read_at = stop + 20e-9
+        if measure.level_at(time, wave("valid"), read_at) < half:
+            invalid.append(index)
+        codes.append(measure.read_code(time, bits, read_at, half))
+        first_decision = ckb_rises[ckb_rises > start]
+        if first_decision.size:
+            at = first_decision[0] - 0.5e-9
+            top = measure.level_at(time, wave("xdut.top_p"), at) - measure.level_at(
+                time, wave("xdut.top_n"), at)
+            scaling.append(top / schedule[first_level - 1 + index][1]
+                           if abs(schedule[first_level - 1 + index][1]) > 0.1 else np.nan)
+
+    vdiff = np.array([level for _, level in schedule[first_level - 1:first_level - 1 + LEVELS]])
+    falls = measure.crossings(time, wave("ckb"), half, "fall")
+    margins = measure.end_margins(level_edges, falls)
+    power = measure.average_power(
+        time, [signal(raw, "i(vsupply)"), signal(raw, "i(vref_p)"), signal(raw, "i(vref_n)")],
+        [vdd, vrefp, vrefn], level_edges[0], level_edges[-1])
+    offset, ratio, error = measure.fit_levels(vdiff, codes)
+
+    report = {
+        "cal_conversions": cal,
+        "end_margin_ns": float(np.min(margins)) * 1e9,
+        "power_mw": power * 1e3,
+        "dc_error_lsb": error,
+        "fit_gain": ratio,
+        "fit_offset_code": offset,
+        "top_scaling": float(np.nanmean(scaling)) if scaling else np.nan,
+        "high_plate_error_mv": float(np.max(np.abs(high_error))) * 1e3,
+        "low_plate_error_mv": float(np.max(np.abs(low_error))) * 1e3,
+    }
+    return report, vdiff, codes, invalid
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args()
+    for name in ("header", "netlist", "dir"):
+        if not getattr(args, name):
+            sys.exit(f"conversion: no {name} given (SIGNOFF_{name.upper()} unset)")
+    vvp = ROOT / "build" / "rtl" / "sar_ctrl_cosim.vvp"
+    if not vvp.is_file():
+        sys.exit(f"conversion: {vvp} is missing; run make rtl first")
+
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    vrefp = float(os.environ.get("SIGNOFF_VREFP", "1.275"))
+    vrefn = float(os.environ.get("SIGNOFF_VREFN", "0.525"))
+    vcmi = float(os.environ.get("SIGNOFF_VCMI", "0.9"))
+
+    first_level = SEARCH_CONVERSIONS + 1
+    schedule = [(edge_time(index) - PERIOD + 5e-9, 0.0) for index in range(1, first_level)]
+    schedule += [(edge_time(first_level + index) - PERIOD + 5e-9, level)
+                 for index, level in enumerate(level_order())]
+    stop = edge_time(first_level + LEVELS) + 25e-9
+
+    work = Path(args.dir)
+    work.mkdir(parents=True, exist_ok=True)
+    cosim = work / "sar_ctrl_cosim.inc"
+    cosim.write_text(cosim_include())
+    deck = work / "conversion.sp"
+    write_deck(deck, args.header, args.netlist, cosim, vcmi, vdd, schedule, stop)
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
+    (work / "conversion.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or not (work / "conversion.raw").is_file():
+        sys.exit(f"conversion: ngspice failed (exit {run.returncode}), see {work / 'conversion.log'}")
+
+    raw = read_raw(work / "conversion.raw")
+    try:
+        report, vdiff, codes, invalid = figures(raw, vdd, vrefp, vrefn, schedule, first_level)
+    except measure.MeasureError as error:
+        sys.exit(f"conversion: {error}")
+
+    for level, code in zip(vdiff, codes):
+        print(f"# level {level:+.4f} V  code {code:4d}", file=sys.stderr)
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}")
+    if invalid:
+        sys.exit(f"conversion: levels {invalid} were abandoned (valid low)")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan.
+They worked concrete cases by hand and ran no simulation. A second reading of the plan added the cases
+R2-1 to R2-4, also found by hand. Each line names the failing case, its severity, the fix and the run
+or test that covers it now. A case whose covering run is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - With the conversion squeezed into clk low, the search picked a 7 to 8 ns bit period, and the
+       preamplifier had no time to recover from the sign step before the next latch edge. Bit 8 was
+       wrong near +FS/2 at ss_cold.
+     - serious
+     - The rising clk edge samples and track starts at the tenth decision, so the bit period is about
+       16 ns. The comparator bench measures recovery from a 0.375 V step.
+     - conversion.dc_error_lsb at every corner, levels alternating between the two ends;
+       comparator.recovery_ns
+   * - DR-2
+     - VCM switches (top plates, P-to-N short, L plates) with a plain gate barely conduct at ss_cold,
+       so the array keeps memory of the last sample and the short distorts the tone.
+     - serious
+     - Every switch whose channel sits at VCM during track has a gate bootstrapped from vcm, from two
+       extra bootstrap instances.
+     - sampling.sfdr_db and conversion.dc_error_lsb at ss_cold
+   * - DR-3
+     - The boosted gate reaches 3.38 V at ff_hot, and a single pull-down cascode then sees 2.2 V.
+     - serious
+     - Two cascodes in the pull-down. Device voltages are held to 1.95 V except gate to bulk while the
+       channel is inverted.
+     - sampling.stress_v against the row bootstrap_stress at every corner
+   * - DR-4
+     - A runt ckb pulse at a stopped ring can flip a binary trial counter past its threshold, so the
+       search keeps a code that is too slow.
+     - serious
+     - A shift chain counts the cycles and a single pass flop is read one period later.
+     - tests/sar_ctrl_search_tb.sv (runt case); conversion.cal_conversions and end_margin_ns
+   * - DR-5
+     - Fractional MIM units for the three lowest weights move their ratios by up to 11 % through the
+       width offset.
+     - serious
+     - Every weight is built from 1.0 um units, each its own instance.
+     - cells/dac_array.spice by construction; the linearity bench is not built yet
+   * - DR-6
+     - With top_p on the comparator's positive input every decision is inverted, and a free-sign fit
+       hides it.
+     - minor
+     - inp is top_n. The conversion bench fails unless the fitted gain is positive and within 20 %
+       of nominal.
+     - conversion.dc_error_lsb; tests/test_adc_measure.py
+   * - DR-7
+     - A ckb node resting high makes the first edge a falling one, which registers a stale decision.
+     - minor
+     - ckb rests low and first rises half a bit period after drive.
+     - conversion.dc_error_lsb
+   * - R2-1
+     - The search runs once, after reset. Calibrated at 1.9 V and 85 C, a ring current of
+       (VDD - Vgs)/R falls by a quarter at 1.7 V and -20 C, T_bit grows by about 19 %, and the tenth
+       decision then ends 2 ns before the next sample.
+     - serious
+     - The delay line's current is the sum of a branch from vdd and a branch from vrefp, so C VDD/I
+       barely moves with supply. T_bit at a fixed code now moves by 6.4 % between those two
+       conditions (tt process, code 8).
+     - benches/delay_line.sp at the supply and temperature extremes (schematic, runs listed in
+       doc/failures.rst); the cross-calibrated conversions of ``make sweep`` are not built yet
+   * - R2-2
+     - A sampling bench that tracks for half a period with an empty array hides a slow,
+       signal-dependent settling that 30 ns of tracking from the previous code's state would show.
+     - serious
+     - The sampling deck raises track_req 30 ns before each sample, less the controller's delay, and
+       holds the previous sample's code on up and dn before each track.
+     - sampling.sfdr_db at every corner
+   * - R2-3
+     - The upper pull-down cascode of the bootstrap has its drain on the boosted gate (3.38 V at
+       ff_hot), so with its body in the substrate |Vbd| is 3.38 V, and no row checked device stress.
+     - serious
+     - The upper cascode sits in its own p-well in a deep n-well with its body on its source. The
+       project's row bootstrap_stress holds sampling.stress_v to 1.95 V at every corner.
+     - sampling.stress_v against bootstrap_stress
+   * - R2-4
+     - A ckb pulse that starts before the clk edge that ends a trial can finish after it and pass a
+       code whose twelve cycles did not fit, which leaves as little as 18 ns of tracking.
+     - serious
+     - A flag set by the clk edge that ends the trial gates the pass flop's data input. The flop is
+       still read one period later.
+     - tests/sar_ctrl_search_tb.sv (late pulse with T_bit = 17.0 ns and drive at 3 ns)

@@ -1,0 +1,108 @@
+"""Figures of the conversion bench, from sampled waveforms."""
+
+import numpy as np
+
+LSB_V = 3.0 / 1024
+DECISIONS = 10
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def crossings(time, wave, threshold, edge):
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.size < 2 or time.size != wave.size:
+        raise MeasureError("waveform is empty or its time axis does not match")
+    above = wave > threshold
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise MeasureError(f"unknown edge {edge!r}")
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def level_at(time, wave, when):
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"no sample at {when:.4g} s")
+    return float(np.interp(when, time, wave))
+
+
+def read_code(time, bits, when, threshold):
+    """bits lists the waveforms of data[9] down to data[0]."""
+    code = 0
+    for wave in bits:
+        code = 2 * code + int(level_at(time, wave, when) > threshold)
+    return code
+
+
+def fit_levels(vdiff, codes, lsb=LSB_V):
+    """Offset and gain fit of codes against the differential input.
+
+    Returns (offset_code, gain_ratio, largest error in LSB). The gain must be
+    positive and within 20 % of 1/lsb, since a fit with a free sign or scale
+    would also fit inverted or halved codes.
+    """
+    vdiff = np.asarray(vdiff, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if vdiff.size < 3 or vdiff.size != codes.size:
+        raise MeasureError("the fit needs at least three levels, each with a code")
+    slope, offset = np.polyfit(vdiff, codes, 1)
+    ratio = slope * lsb
+    if not 0.8 <= ratio <= 1.2:
+        raise MeasureError(f"fitted gain is {ratio:.3f} of nominal, outside 0.8 to 1.2")
+    error = codes - (offset + slope * vdiff)
+    return offset, ratio, float(np.max(np.abs(error)) / ratio)
+
+
+def end_margins(sample_edges, ckb_falls, count=DECISIONS):
+    """Time from the last decision of each conversion to the next sample.
+
+    A conversion starts at sample_edges[i] and must register its count-th
+    decision (ckb falling) before sample_edges[i + 1].
+    """
+    edges = np.asarray(sample_edges, dtype=float)
+    falls = np.asarray(ckb_falls, dtype=float)
+    if edges.size < 2:
+        raise MeasureError("margins need two sampling edges at least")
+    margins = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size < count:
+            raise MeasureError(
+                f"conversion at {start * 1e9:.1f} ns made {inside.size} decisions of {count}")
+        margins.append(stop - inside[count - 1])
+    return np.array(margins)
+
+
+def conversions_before(sample_edges, start, done, guard):
+    """Sampling edges after start whose conversions ran before done.
+
+    The edge that ends the search comes within guard before done and is not
+    counted, since its conversion runs with the chosen code.
+    """
+    edges = np.asarray(sample_edges, dtype=float)
+    if not np.isfinite(done):
+        raise MeasureError("the search never finished")
+    return int(np.count_nonzero((edges > start) & (edges < done - guard)))
+
+
+def average_power(time, currents, volts, start, stop):
+    """Mean power delivered by sources, given each one's current into its + node."""
+    time = np.asarray(time, dtype=float)
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError("power window lies outside the run")
+    inside = (time > start) & (time < stop)
+    axis = np.concatenate(([start], time[inside], [stop]))
+    total = 0.0
+    for current, volt in zip(currents, volts):
+        current = np.asarray(current, dtype=float)
+        values = np.concatenate(([np.interp(start, time, current)], current[inside],
+                                 [np.interp(stop, time, current)]))
+        total -= volt * np.trapezoid(values, axis) / (stop - start)
+    return total
