@@ -105,10 +105,9 @@ xctrl clk rst_n ckb dec {ports} {bus('data', 10)} valid cal_done vdd 0 sar_ctrl_
 .control
 set num_threads=1
 set filetype=binary
-* xspice would cut trtol to 1 for the bridges; their edges are 0.2 ns, so the default is kept
-set xtrtol=7
+* trtol stays at the 1 that xspice sets: with 7 the latch regenerated from a wrongly
+* integrated imbalance and flipped decisions on residues of several mV
 option klu
-option bypass=1
 save {saves} i(vsupply) i(vref_p) i(vref_n)
 tran 0.1n {stop:.4e}
 write conversion.raw

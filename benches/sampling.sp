@@ -70,13 +70,13 @@ cw_drive drive 0 15f
 .options reltol=1e-4
 .save v(vdd) v(vrefp_source) v(vrefn_source) v(top_p) v(top_n) v(clk) v(track_req) v(track_top) v(track) v(drive) v(vinp) v(vinn) v(vcm)
 + v(gate_p) v(gate_n) v(gate_l) v(gate_cm) v(vrefp) v(vrefn) v(up8) i(vdd) i(vrefp_source) i(vrefn_source)
-+ v(xboot_p.track_b) v(xboot_p.track_d) v(xboot_p.track_slow) v(xboot_p.track_slow_b) v(xboot_p.track_late) v(xboot_p.enable_mid)
++ v(xboot_p.track_b) v(xboot_p.track_d) v(xboot_p.track_d1) v(xboot_p.track_d2) v(xboot_p.reset_gate) v(xboot_p.enable_mid)
 + v(xboot_p.pull_enable) v(xboot_p.boost_top) v(xboot_p.boost_bottom) v(xboot_p.pass_gate) v(xboot_p.cascode_mid) v(xboot_p.cascode_low)
-+ v(xboot_n.track_b) v(xboot_n.track_d) v(xboot_n.track_slow) v(xboot_n.track_slow_b) v(xboot_n.track_late) v(xboot_n.enable_mid)
++ v(xboot_n.track_b) v(xboot_n.track_d) v(xboot_n.track_d1) v(xboot_n.track_d2) v(xboot_n.reset_gate) v(xboot_n.enable_mid)
 + v(xboot_n.pull_enable) v(xboot_n.boost_top) v(xboot_n.boost_bottom) v(xboot_n.pass_gate) v(xboot_n.cascode_mid) v(xboot_n.cascode_low)
-+ v(xboot_l.track_b) v(xboot_l.track_d) v(xboot_l.track_slow) v(xboot_l.track_slow_b) v(xboot_l.track_late) v(xboot_l.enable_mid)
++ v(xboot_l.track_b) v(xboot_l.track_d) v(xboot_l.track_d1) v(xboot_l.track_d2) v(xboot_l.reset_gate) v(xboot_l.enable_mid)
 + v(xboot_l.pull_enable) v(xboot_l.boost_top) v(xboot_l.boost_bottom) v(xboot_l.pass_gate) v(xboot_l.cascode_mid) v(xboot_l.cascode_low)
-+ v(xboot_cm.track_b) v(xboot_cm.track_d) v(xboot_cm.track_slow) v(xboot_cm.track_slow_b) v(xboot_cm.track_late) v(xboot_cm.enable_mid)
++ v(xboot_cm.track_b) v(xboot_cm.track_d) v(xboot_cm.track_d1) v(xboot_cm.track_d2) v(xboot_cm.reset_gate) v(xboot_cm.enable_mid)
 + v(xboot_cm.pull_enable) v(xboot_cm.boost_top) v(xboot_cm.boost_bottom) v(xboot_cm.pass_gate) v(xboot_cm.cascode_mid) v(xboot_cm.cascode_low)
 
 .control

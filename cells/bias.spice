@@ -1,10 +1,12 @@
 .subckt bias vrefp vrefn vcm ibias_cmp ibias_dl vdd vss
 
-* vcm divider, 19 uA from the reference
-* 20k a side keeps the reference load near 14 uW; the 10 pF mim holds vcm against switch kicks
-xr_top vrefp vcm vss sky130_fd_pr__res_high_po w=0.69 l=42
-xr_bottom vcm vrefn vss sky130_fd_pr__res_high_po w=0.69 l=42
+* vcm divider, about 67 uA from the reference
+* 5.6k a side keeps the droop from the bootstraps' average draw of about 4 uA near 10 mV
+xr_top vrefp vcm vss sky130_fd_pr__res_high_po w=0.69 l=10.5
+xr_bottom vcm vrefn vss sky130_fd_pr__res_high_po w=0.69 l=10.5
+* 10 pF of mim and about 40 pF of gate oxide, inverted at 0.9 V, hold vcm when the bootstraps start tracking
 xc_vcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xc_vcm_gate vss vcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=48 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * bias current, about 10 uA at tt, the sum of a supply branch and a reference branch
 * The supply branch alone gives (vdd - vgs)/r, which rises faster than vdd and shortens

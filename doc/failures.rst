@@ -57,3 +57,87 @@ Wide output port through ivlng
 Unknown state at the bridges
    An adc_bridge with a band between in_low and in_high hands Icarus an unknown state on every edge,
    and 0 to x to 1 makes two posedges. The bridges use one threshold at vdd/2.
+
+Conversion bench
+----------------
+
+Wrong decisions from the time-step control
+   To shorten the run, the conversion deck first set ``xtrtol=7`` (ngspice lowers trtol to 1 when
+   XSPICE devices are present) and device bypass. At tt the fitted error grew to 9.08 LSB, and the
+   top-plate residue at each latch edge showed 17 of 144 decisions wrong, on residues of up to 13 mV.
+   The comparator alone, driven by the recorded top-plate and ckb waveforms with a 10 ps step, made
+   the same decisions right, so the error was numerical. Without bypass but with ``xtrtol=7``,
+   11 decisions were still wrong. With trtol left at 1 no decision was wrong and the error was
+   0.46 LSB (tt, plain ngspice runs of the generated deck). The deck keeps trtol at 1 and only
+   selects the KLU solver.
+
+Run time
+   The bench is meant to take at most 10 minutes a corner on one core. With about 1100 MOSFETs over
+   5.2 us it took 27.6 CPU-minutes at tt with default options on a loaded machine. KLU and
+   ``xtrtol=7`` with bypass brought a 0.7 us section from 270 s to 160 s of analysis, but the second
+   two broke the decisions above. About 620 of the MOSFETs are in dac_driver, which is the next
+   place to cut.
+
+Sampling path
+-------------
+
+SFDR of the held samples
+   The sampling bench reads top_p - top_n 2.5 ns after drive rises, for 64 samples of a coherent
+   3.0 Vpp tone at 31/64 of fs with 30 ns of tracking from the previous code's array state. Each
+   attempt below is a schematic run at tt unless it names another corner.
+
+   1. First bootstrap, ``reltol=1e-3``: 57.5, 61.2 and 58.7 dB reading 1.5, 2 and 3 ns after drive.
+   2. Bootstrap with a slow track_b edge, a bottom-plate hold and a late pull-down enable,
+      ``reltol=1e-3``: 62.1, 61.8 and 61.2 dB at tt, 59.7, 59.0 and 58.3 dB at ff_hot.
+   3. Bootstrap without the bottom-plate hold (which drew 1.58 pC a period from vin), with its own
+      reset gate and both cascodes in their own p-wells, ``reltol=1e-4``: 60.35 dB
+      (``signoff sim`` of the sampling bench at tt).
+
+   In the last run the third harmonic sets the figure (-60.3 dBc, fifth -67.3 dBc) and moves with the
+   read point (-63.7 dBc at 1.5 ns after drive). The cause is not settled. One candidate is the
+   voltage-dependent input capacitance of the comparator (about 47 fF a side) on the top plates,
+   which compresses the held difference but returns its charge as the conversion brings the top
+   plates back to vcm. The row stays unmet in signoff/pending.
+
+Bootstrap device stress
+   The first cell reached 2.01 V at ff_hot (Vgd of the bottom-plate reset as the plate dipped to
+   -0.11 V, and Vgs of an input inverter of the track_top bootstrap when track_top undershot).
+   Removing the bottom-plate hold let the plate dip to -0.5 V (2.29 V at tt). A pull-down cascode with
+   its gate on vdd saw 3.21 - 1.15 = 2.06 V at ss_cold even in steady state, so the upper cascode now
+   takes its gate from the boost capacitor's top and both cascodes sit in their own p-wells. Edge
+   bumps on the internal track nodes then set the figure at ff_hot (1.97 to 2.21 V over five
+   variants), and small MIM loads on those nodes brought it to 1.947 V in a single-bootstrap bench.
+   The kit's p-well to deep n-well diode was left out of the netlist, because alone it stopped ngspice
+   with a time step too small.
+
+vcm disturbance
+   With a 20 kohm a side divider and 10 pF, vcm swung from 0.50 to 0.84 V in the sampling run, because
+   the two vcm bootstraps drew about 1.8 pC a period through a bottom-plate hold that overlapped the
+   input device. With the crowbar path cut to about 0.1 pC and a divider of about 5.6 kohm a side with
+   10 pF of MIM and 40 pF of gate capacitance, vcm moves by 28.8 mV in the sampling run at tt and by
+   2.1 mV between sampling instants. The divider now takes about 67 uA from the reference.
+
+DAC driver
+----------
+
+Simulation cost
+   The first dac_driver had a 16-transistor break-before-make cell for each of the 36 bottom plates,
+   622 MOSFETs of about 1100 in the converter. One cell for each bit and select, with a NOR2, a NAND3
+   that waits for the first PMOS gate to rise, and two inverters, serves two plates. The driver now has
+   258 MOSFETs, and its step deck takes 3.6 CPU-minutes at tt against 10.4 for the old cell
+   (``signoff sim`` of the dac_driver_step bench). The whole conversion bench still takes about 26
+   CPU-minutes a corner on a loaded machine.
+
+Overlap when up and dn clear with drive high
+   The new cell relies on up and dn falling only after drive has fallen. The controller clears them on
+   the clk edge that ends a trial or abandons a conversion, while drive falls about 1 ns later through
+   phases. Both reference switches of a plate are then on for 0.11 to 0.13 ns (dac_driver_step,
+   every corner). Normal conversions show no overlap. The fix is either a third input on the first
+   gate or a controller that holds up and dn until drive has fallen. The row driver_trial_overlap
+   stays in signoff/pending.
+
+Settling at ss_cold
+   A bit 8 step settles to 0.25 LSB in 2.41 ns at tt and 1.81 ns at ff_hot but 3.47 ns at ss_cold,
+   against 2.5 ns in the budget (3.57 ns with the first output sizes, 3.79 ns with the old cell).
+   After the gates have swung, the rest is the time constant of the switches and the 100 ohm
+   reference source. The ckb low phase of about 8 ns still covers it.

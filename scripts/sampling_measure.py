@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from scripts.adc_measure import MeasureError, crossings  # noqa: E402
 from scripts.spice_raw import RawError, read_raw, signal  # noqa: E402
 
 SAMPLES = 64
@@ -21,25 +22,9 @@ DECK = ROOT / "benches" / "sampling.sp"
 GROUNDS = {"0", "vss", "gnd"}
 
 
-class MeasureError(ValueError):
-    pass
-
-
-def rising_edges(time, wave, threshold):
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.size < 2 or time.size != wave.size:
-        raise MeasureError("waveform is empty or its time axis does not match")
-    above = wave > threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
-
-
 def held_samples(time, value, drive, threshold, delay=READ_DELAY, count=SAMPLES):
     """value a fixed delay after each rising edge of drive, for the last count edges."""
-    edges = rising_edges(time, drive, threshold)
+    edges = crossings(time, drive, threshold, "rise")
     if edges.size < count:
         raise MeasureError(f"{edges.size} drive edges, {count} needed")
     when = edges[-count:] + delay

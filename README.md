@@ -27,7 +27,27 @@ comparator. A delay line paces the bit clock, and the controller chooses its del
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from a sign-off run of the whole configuration, `signoff run
+signoff/ottsar.toml`, and the T_bit figures from `signoff sim` runs of its delay_line bench. All are
+schematic runs with estimated wire loads and nominal devices (no layout is extracted yet). Rows marked unmet stand in `signoff/pending` with their reasons.
+
+| figure | tt | ss_cold | ff_hot | limit | state |
+|---|---|---|---|---|---|
+| DC error after offset and gain fit, 16 levels (LSB) | 0.42 | 0.49 | 0.42 | 1 at tt, 2 | met |
+| conversions from reset until the search ends | 9 | 9 | 9 | 12 | met |
+| last decision to next sample (ns) | 35.2 | 34.4 | 34.8 | at least 10 | met |
+| power from supply and reference (mW) | 0.364 | 0.298 | 0.463 | 0.6 at tt | met |
+| top-plate difference over input after sampling | -0.473 | -0.479 | -0.465 | about -0.5 | range scaling |
+| SFDR of the sampling network, 3.0 Vpp at 31/64 fs (dB) | 60.35 | 69.04 | 57.95 | at least 66 | unmet |
+| largest bootstrap device voltage (V) | 1.865 | 1.769 | 1.958 | 1.95 | unmet at ff_hot |
+| comparator noise at its input, .noise estimate (mV rms) | 0.31 | 0.24 | 0.40 | 0.5 | met |
+| comparator recovery from a 0.375 V step (ns) | 2.35 | 2.88 | 1.89 | 3 | met |
+| T_bit at code 0 / code 15 (ns) | 9.8 / 21.8 | 11.6 / 23.5 | 8.9 / 21.4 | at most 13 / at least 19 | met |
+| linearity, SNDR, model agreement, logic, flow | | | | | not built |
+
+The conversion bench shows range scaling at work: at each sampling edge the H bottom plate sits within
+0.01 mV of vinp and the L bottom plate within 0.001 mV of vcm, and after drive the top-plate difference
+is -0.47 times the input, which is -1/2 less the top-plate parasitic.
 
 ## Use
 
