@@ -36,13 +36,13 @@ signoff: rtl
 	  verdict=$$(tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	  [ $$code -eq 0 ] || status=1; \
-	done; exit $$status
+	done; echo 'signoff/pending, open items:'; cat signoff/pending; exit $$status
 
 pending:
 	@echo "signoff/pending, open items:"
 	@cat signoff/pending
 
-test: rtl unit logic signoff pending
+test: rtl unit logic signoff
 
 clean:
 	rm -rf $(BUILD)
