@@ -84,7 +84,8 @@ Sampling path
 SFDR of the held samples
    The sampling bench reads top_p - top_n 2.5 ns after drive rises, for 64 samples of a coherent
    3.0 Vpp tone at 31/64 of fs with 30 ns of tracking from the previous code's array state. Each
-   attempt below is a schematic run at tt unless it names another corner.
+   attempt below is a ``signoff sim`` run of the sampling bench on the schematic, at tt unless it
+   names another corner.
 
    1. First bootstrap, ``reltol=1e-3``: 57.5, 61.2 and 58.7 dB reading 1.5, 2 and 3 ns after drive.
    2. Bootstrap with a slow track_b edge, a bottom-plate hold and a late pull-down enable,
@@ -106,7 +107,8 @@ Bootstrap device stress
    its gate on vdd saw 3.21 - 1.15 = 2.06 V at ss_cold even in steady state, so the upper cascode now
    takes its gate from the boost capacitor's top and both cascodes sit in their own p-wells. Edge
    bumps on the internal track nodes then set the figure at ff_hot (1.97 to 2.21 V over five
-   variants), and small MIM loads on those nodes brought it to 1.947 V in a single-bootstrap bench.
+   variants), and small MIM loads on those nodes brought it to 1.947 V in a single-bootstrap bench
+   (plain ngspice runs). The sign-off run gives 1.958 V at ff_hot in the full sampling bench.
    The kit's p-well to deep n-well diode was left out of the netlist, because alone it stopped ngspice
    with a time step too small.
 
