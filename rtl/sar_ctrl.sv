@@ -32,7 +32,6 @@ module sar_ctrl (
   logic        start_token;
 
   logic        armed_token;
-  logic        sar_clear;
   logic        count_clear;
   logic [9:0]  made;
   logic [9:0]  bits;
@@ -52,12 +51,13 @@ module sar_ctrl (
   assign ring_en   = run && (trial || !done);
   assign track_req = !run || (done && !trial);
 
-  // sar and counter clears
+  // sar and counter clear
   // start_token toggles on the clk edge that starts a conversion, which clears the
   // ckb side at once. The clear is released on the first ckb rising edge, half a
-  // bit before the first decision is registered.
+  // bit before the first decision is registered. up and dn are held when a trial
+  // ends or a conversion is abandoned, because drive falls about 1 ns after that
+  // edge and a plate whose select falls first would briefly see both references.
   assign count_clear = !rst_n || (start_token != armed_token);
-  assign sar_clear   = count_clear || !run;
 
   always_ff @(posedge ckb or negedge rst_n)
     if (!rst_n)
@@ -68,8 +68,8 @@ module sar_ctrl (
   // successive approximation
   assign next_made = {1'b1, made[9:1]};
 
-  always_ff @(negedge ckb or posedge sar_clear)
-    if (sar_clear) begin
+  always_ff @(negedge ckb or posedge count_clear)
+    if (count_clear) begin
       made <= '0;
       bits <= '0;
     end else if (!done) begin
@@ -109,7 +109,8 @@ module sar_ctrl (
     end else begin
       if (run)
         data <= bits;
-      valid <= finished;
+      // the warm-up conversion runs at code 0 and is never flagged
+      valid <= finished && cal_done;
 
       trial        <= 1'b0;
       trial_closed <= 1'b1;

@@ -120,6 +120,31 @@ module sar_ctrl_search_tb;
     end
   end
 
+  // valid only for conversions made with the chosen code
+  // The warm-up conversion runs at code 0, whose short bit period leaves too little
+  // settling, so its result must never be flagged valid.
+  int early_valid = 0;
+
+  always @(posedge clk) begin
+    #2;
+    if (valid_d && !cal_done_d) begin
+      early_valid++;
+      failures++;
+      $display("FAIL valid with cal_done low at %0t", $time);
+    end
+  end
+
+  // a select that falls with drive high leaves both references on one plate
+  logic [17:0] selects_before = '0;
+
+  always @(up_d or dn_d) begin
+    if (drive && |(selects_before & ~{up_d, dn_d})) begin
+      failures++;
+      $display("FAIL up or dn cleared with drive high at %0t", $time);
+    end
+    selects_before = {up_d, dn_d};
+  end
+
   task automatic check(input bit condition, input string what);
     if (!condition) begin
       failures++;
@@ -163,6 +188,7 @@ module sar_ctrl_search_tb;
     search(conversions);
     check(conversions == 9, $sformatf("%s: %0d conversions to cal_done", name, conversions));
     check(code_d == expect_code, $sformatf("%s: code %0d, expected %0d", name, code_d, expect_code));
+    check(early_valid == 0, $sformatf("%s: no valid result during the search", name));
     if (expect_code > 0)
       check(drive_delay + 12.0 * bit_time[code_d] < PERIOD, $sformatf("%s: twelve cycles fit", name));
     $display("case %s: code %0d (expected %0d), %0d conversions", name, code_d, expect_code, conversions);
