@@ -7,7 +7,7 @@ VVP := $(BUILD)/rtl/sar_ctrl_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERSION_LOG := $(BUILD)/signoff/ottsar.sim.conversion/spec/conversion/tt/command.log
 
-.PHONY: all convert rtl unit logic test signoff pending clean
+.PHONY: all convert rtl unit logic test signoff pending sweep clean
 
 all: convert
 
@@ -43,6 +43,10 @@ pending:
 	@cat signoff/pending
 
 test: rtl unit logic signoff
+
+# outside CI: about an hour on 8 cores, and it rewrites sweep/record.md
+sweep: rtl
+	$(PYTHON) scripts/sweep.py
 
 clean:
 	rm -rf $(BUILD)

@@ -26,6 +26,9 @@ SEARCH_CONVERSIONS = 9
 LEVELS = 16
 SOURCE_OHMS = 100
 BITS = [f"data{k}" for k in range(9, -1, -1)]
+CODE_PINS = [f"code{k}" for k in range(3, -1, -1)]
+# make sweep converts at one condition with the code that the search found at another
+FORCE_CODE = "OTTSAR_FORCE_CODE"
 HIGH_PLATE = "xdut.xdac.xph.bottom8"
 LOW_PLATE = "xdut.xdac.xpl.bottom8"
 
@@ -72,11 +75,22 @@ def cosim_include():
     return text.replace("$ROOT", str(ROOT))
 
 
-def write_deck(path, header, netlist, cosim, vcmi, vdd, schedule, stop):
+def forced_code_lines(code):
+    """Sources on the delay line's code pins, with the controller's own code left open."""
+    if code is None:
+        return "", bus("code", 4)
+    lines = [f"vforce_{pin} {pin} 0 {{vdd * {(code >> (3 - index)) & 1}}}"
+             for index, pin in enumerate(CODE_PINS)]
+    return "\n".join(["* code pins driven from the bench"] + lines) + "\n", bus("search_code", 4)
+
+
+def write_deck(path, header, netlist, cosim, vcmi, vdd, schedule, stop, code=None):
     first_level = SEARCH_CONVERSIONS + 1
-    ports = (f"{bus('up', 9)} {bus('dn', 9)} ring_en track_req {bus('code', 4)}")
+    forced, controller_code = forced_code_lines(code)
+    common = f"{bus('up', 9)} {bus('dn', 9)} ring_en track_req"
+    ports = f"{common} {bus('code', 4)}"
     probes = ["clk", "ckb", "drive", "track_req", "cal_done", "valid", "vinp", "vinn",
-              "xdut.top_p", "xdut.top_n", "xdut.vcm", HIGH_PLATE, LOW_PLATE] + BITS
+              "xdut.top_p", "xdut.top_n", "xdut.vcm", HIGH_PLATE, LOW_PLATE] + BITS + CODE_PINS
     saves = " ".join(f"v({name})" for name in probes)
     deck = f"""ottsar conversion bench
 .include {header}
@@ -100,8 +114,8 @@ rclock clk_source clk {SOURCE_OHMS}
 vreset rst_n 0 pwl(0 0 {RESET_RELEASE - 1e-9:.4e} 0 {RESET_RELEASE:.4e} {{vdd}})
 
 xdut vinp vinn vrefp vrefn clk ckb dec {ports} vdd 0 ottsar
-xctrl clk rst_n ckb dec {ports} {bus('data', 10)} valid cal_done vdd 0 sar_ctrl_cosim
-
+xctrl clk rst_n ckb dec {common} {controller_code} {bus('data', 10)} valid cal_done vdd 0 sar_ctrl_cosim
+{forced}
 .control
 set num_threads=1
 set filetype=binary
@@ -163,10 +177,13 @@ def figures(raw, vdd, vrefp, vrefn, schedule, first_level):
 
     report = {
         "cal_conversions": cal,
+        "delay_code": measure.read_code(time, [wave(name) for name in CODE_PINS],
+                                        level_edges[-1], half),
         "end_margin_ns": float(np.min(margins)) * 1e9,
         "power_mw": power * 1e3,
         "dc_error_lsb": error,
         "fit_gain": ratio,
+        "fs_range_vpp": measure.full_scale_vpp(ratio),
         "fit_offset_code": offset,
         "top_scaling": float(np.nanmean(scaling)) if scaling else np.nan,
         "high_plate_error_mv": float(np.max(np.abs(high_error))) * 1e3,
@@ -203,8 +220,14 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     cosim = work / "sar_ctrl_cosim.inc"
     cosim.write_text(cosim_include())
+    code = os.environ.get(FORCE_CODE)
+    if code is not None:
+        if not code.isdigit() or not 0 <= int(code) <= 15:
+            sys.exit(f"conversion: {FORCE_CODE}={code!r} is not a code from 0 to 15")
+        code = int(code)
+        print(f"# delay code {code} driven from the bench", file=sys.stderr)
     deck = work / "conversion.sp"
-    write_deck(deck, args.header, args.netlist, cosim, vcmi, vdd, schedule, stop)
+    write_deck(deck, args.header, args.netlist, cosim, vcmi, vdd, schedule, stop, code)
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
     (work / "conversion.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or not (work / "conversion.raw").is_file():

@@ -60,6 +60,17 @@ def fit_levels(vdiff, codes, lsb=LSB_V):
     return offset, ratio, float(np.max(np.abs(error)) / ratio)
 
 
+def full_scale_vpp(gain_ratio, lsb=LSB_V, codes=1024):
+    """Differential input span that covers every code, from the fitted gain.
+
+    gain_ratio is the fitted slope in codes per volt over its nominal 1/lsb, so a
+    converter whose reference shrinks has a ratio above 1 and a span below nominal.
+    """
+    if not np.isfinite(gain_ratio) or gain_ratio <= 0:
+        raise MeasureError(f"fitted gain {gain_ratio!r} gives no full scale")
+    return codes * lsb / gain_ratio
+
+
 def end_margins(sample_edges, ckb_falls, count=DECISIONS):
     """Time from the last decision of each conversion to the next sample.
 

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from scripts.adc_measure import (LSB_V, MeasureError, average_power, conversions_before,
-                                 crossings, end_margins, fit_levels, read_code)
+                                 crossings, end_margins, fit_levels, full_scale_vpp,
+                                 read_code)
 
 
 def ideal_codes(vdiff):
@@ -47,6 +48,22 @@ def test_ideal_quantiser_fits_within_half_lsb():
     assert ratio == pytest.approx(1.0, abs=0.01)
     assert offset == pytest.approx(512, abs=1)
     assert error <= 0.6
+
+
+def test_full_scale_of_a_shrunk_reference():
+    # a reference at 0.7366 V of 0.75 V converts with 1.018 times the nominal slope
+    vref_ratio = 0.7366 / 0.75
+    codes = np.clip(np.floor(LEVELS / (LSB_V * vref_ratio)) + 512, 0, 1023)
+    ratio = fit_levels(LEVELS, codes)[1]
+    assert full_scale_vpp(ratio) == pytest.approx(3.0 * vref_ratio, abs=0.005)
+    assert full_scale_vpp(0.5) == pytest.approx(6.0)
+    assert full_scale_vpp(2.0) == pytest.approx(1.5)
+
+
+def test_full_scale_rejects_a_bad_gain():
+    for ratio in (0.0, -1.0, float("nan")):
+        with pytest.raises(MeasureError):
+            full_scale_vpp(ratio)
 
 
 def test_one_wrong_code_shows_in_the_error():
