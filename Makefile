@@ -4,10 +4,12 @@ SIGNOFF ?= signoff
 BUILD := build
 RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 VVP := $(BUILD)/rtl/sar_ctrl_cosim.vvp
+MODEL := $(BUILD)/model/linearity_tb.vvp
+MODEL_SOURCES := rtl/sar_ctrl.sv model/ottsar_model.sv benches/linearity_tb.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERSION_LOG := $(BUILD)/signoff/ottsar.sim.conversion/spec/conversion/tt/command.log
 
-.PHONY: all convert rtl unit logic test signoff pending sweep clean
+.PHONY: all convert rtl model unit logic test signoff pending sweep clean
 
 all: convert
 
@@ -20,6 +22,12 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SOURCES)
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $(MODEL_SOURCES)
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -42,7 +50,7 @@ pending:
 	@echo "signoff/pending, open items:"
 	@cat signoff/pending
 
-test: rtl unit logic signoff
+test: rtl model unit logic signoff
 
 # outside CI: about an hour on 8 cores, and it rewrites sweep/record.md
 sweep: rtl

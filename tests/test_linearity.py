@@ -1,0 +1,406 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from benches import linearity as lin
+
+UNIT = 2.65e-15
+
+
+def ideal_weights(parasitic_p=21e-15, parasitic_n=21e-15):
+    weights = {lin.weight_name(half, group): lin.UNITS[group] * UNIT
+               for half in lin.HALVES for group in lin.GROUPS}
+    weights["parasitic_p"] = parasitic_p
+    weights["parasitic_n"] = parasitic_n
+    return weights
+
+
+def need_tool(name):
+    if shutil.which(name) is None:
+        pytest.fail(f"{name} is not installed")
+
+
+# array ports
+
+def test_subckt_ports_joins_continuation_lines():
+    text = """* other
+.subckt other a b
+.ends other
+.SUBCKT dac_array top_p top_n
++ vinp VINN
++ vdd vss w=1
+xa top_p vdd other
+.ends dac_array
+"""
+    assert lin.subckt_ports(text, "dac_array") == ["top_p", "top_n", "vinp", "vinn", "vdd", "vss"]
+
+
+def test_subckt_ports_fails_without_the_subckt():
+    with pytest.raises(lin.BenchError):
+        lin.subckt_ports(".subckt dac_half top\n.ends\n", "dac_array")
+
+
+# switch states of the ac runs
+
+def plate_connections(gates):
+    """Nodes that each plate reaches through an on switch, as dac_array wires them."""
+    connections = {}
+    for half in lin.HALVES:
+        input_gate = {"ph": "gate_p", "nh": "gate_n"}.get(half, "gate_l")
+        input_node = {"ph": "vinp", "nh": "vinn"}.get(half, "vcm")
+        for group in lin.GROUPS:
+            reached = []
+            if gates[input_gate]:
+                reached.append(input_node)
+            if group == "dummy":
+                if half.endswith("h") and not gates["rp_dum"]:
+                    reached.append("vrefp")
+                if half.endswith("l") and gates["rn_dum"]:
+                    reached.append("vrefn")
+            else:
+                if not gates[f"rp_{half}{group}"]:
+                    reached.append("vrefp")
+                if gates[f"rn_{half}{group}"]:
+                    reached.append("vrefn")
+            connections[(half, group)] = reached
+    return connections
+
+
+@pytest.mark.parametrize("kind, group", lin.weight_runs())
+def test_each_run_drives_one_group_a_side(kind, group):
+    gates, driven = lin.switch_states(kind, group)
+    connections = plate_connections(gates)
+    for plate, reached in connections.items():
+        assert len(reached) == 1, f"{plate} reaches {reached}"
+    assert not gates["gate_cm"]
+    if kind == "parasitic":
+        assert driven == "top"
+        return
+    on_driven = sorted(plate for plate, reached in connections.items() if reached == [driven])
+    halves = ("ph", "nh") if kind == "h" else ("pl", "nl")
+    assert on_driven == sorted((half, group) for half in halves)
+
+
+def test_runs_cover_every_group_once():
+    names = []
+    for kind, group in lin.weight_runs():
+        if kind != "parasitic":
+            halves = ("ph", "nh") if kind == "h" else ("pl", "nl")
+            names += [lin.weight_name(half, group) for half in halves]
+    assert sorted(names) == sorted(lin.WEIGHT_NAMES)
+
+
+# weight measurement on an array of ideal parts with known values
+
+def ideal_array(capacitance, top_p, top_n):
+    """dac_array with the real ports, ideal switches and the given group capacitances."""
+    ports = lin.subckt_ports((lin.ROOT / "cells" / "dac_array.spice").read_text(), "dac_array")
+    lines = [".model switch_on_high sw(vt=0.9 vh=0.1 ron=100 roff=1e12)",
+             f".subckt dac_array {' '.join(ports)}"]
+    for half in lin.HALVES:
+        top = "top_p" if half.startswith("p") else "top_n"
+        input_node = {"ph": "vinp", "nh": "vinn"}.get(half, "vcm")
+        input_gate = {"ph": "gate_p", "nh": "gate_n"}.get(half, "gate_l")
+        for group in lin.GROUPS:
+            name = lin.weight_name(half, group)
+            bottom = f"bottom_{name}"
+            lines.append(f"c_{name} {top} {bottom} {capacitance[name]:.9e}")
+            lines.append(f"s_in_{name} {bottom} {input_node} {input_gate} vss switch_on_high")
+            if group == "dummy":
+                if half.endswith("h"):
+                    lines.append(f"s_p_{name} {bottom} vrefp vdd rp_dum switch_on_high")
+                else:
+                    lines.append(f"s_n_{name} {bottom} vrefn rn_dum vss switch_on_high")
+            else:
+                lines.append(f"s_p_{name} {bottom} vrefp vdd rp_{half}{group} switch_on_high")
+                lines.append(f"s_n_{name} {bottom} vrefn rn_{half}{group} vss switch_on_high")
+    lines += [f"c_top_p top_p vss {top_p}", f"c_top_n top_n vss {top_n}",
+              "s_short top_p top_n gate_cm vss switch_on_high",
+              ".ends dac_array", ""]
+    return "\n".join(lines)
+
+
+def test_weights_of_a_known_array(tmp_path):
+    need_tool("ngspice")
+    capacitance = {}
+    for index, name in enumerate(lin.WEIGHT_NAMES):
+        group = name[2:].lstrip("_") or "dummy"
+        capacitance[name] = lin.UNITS[group] * UNIT * (1 + 0.003 * index)
+    netlist = tmp_path / "array.spice"
+    netlist.write_text(ideal_array(capacitance, "17f", "23f"))
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8 vrefp=1.275 vrefn=0.525 vcmi=0.9\n")
+
+    weights = lin.measure_weights(header, netlist, tmp_path)
+    for name, value in capacitance.items():
+        assert weights[name] == pytest.approx(value, rel=1e-5), name
+    assert weights["parasitic_p"] == pytest.approx(17e-15, abs=1e-18)
+    assert weights["parasitic_n"] == pytest.approx(23e-15, abs=1e-18)
+
+
+def test_weight_deck_refuses_unknown_ports(tmp_path):
+    ports = lin.GATES + lin.SUPPLIES + ["substrate"]
+    with pytest.raises(lin.BenchError):
+        lin.write_weight_deck(tmp_path / "deck.sp", "h", "n", ports)
+    with pytest.raises(lin.BenchError):
+        lin.write_weight_deck(tmp_path / "deck.sp", "h", "n", ports[1:-1])
+
+
+def printed(weights, totals):
+    lines = [f"w_{name} = {value:.12e}" for name, value in weights.items()]
+    lines += [f"total_{side} = {value:.12e}" for side, value in totals.items()]
+    return "\n".join(lines) + "\n"
+
+
+def test_read_weights_takes_the_parasitic_as_the_rest_of_the_total():
+    weights = {name: value for name, value in ideal_weights().items()
+               if not name.startswith("parasitic")}
+    side = 2 * 512 * UNIT
+    result = lin.read_weights(printed(weights, {"p": side + 15e-15, "n": side + 30e-15}))
+    assert result["ph8"] == pytest.approx(256 * UNIT)
+    assert result["parasitic_p"] == pytest.approx(15e-15, rel=1e-6)
+    assert result["parasitic_n"] == pytest.approx(30e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "repeated", "no total"])
+def test_read_weights_fails_on_a_bad_log(damage):
+    weights = {name: value for name, value in ideal_weights().items()
+               if not name.startswith("parasitic")}
+    text = printed(weights, {"p": 3e-12, "n": 3e-12})
+    if damage == "missing":
+        text = text.replace("w_nl3 =", "w_nl3_lost =")
+    elif damage == "garbled":
+        text = text.replace(f"w_pl0 = {UNIT:.12e}", "w_pl0 = 2.6x-15")
+    elif damage == "repeated":
+        text += f"w_ph2 = {4 * UNIT:.12e}\n"
+    else:
+        text = text.replace("total_n", "total_q")
+    with pytest.raises(lin.BenchError):
+        lin.read_weights(text)
+
+
+# binary check
+
+def test_binary_check_passes_ideal_and_mismatched_weights():
+    lin.check_binary(ideal_weights())
+    rng = np.random.default_rng(1)
+    weights = {name: value * (1 + 0.03 * rng.standard_normal()) if not name.startswith("parasitic")
+               else value for name, value in ideal_weights().items()}
+    lin.check_binary(weights)
+
+
+@pytest.mark.parametrize("first, second", [("7", "6"), ("1", "0"), ("8", "5")])
+def test_binary_check_fails_on_swapped_bits(first, second):
+    weights = ideal_weights()
+    for half in lin.HALVES:
+        a, b = lin.weight_name(half, first), lin.weight_name(half, second)
+        weights[a], weights[b] = weights[b], weights[a]
+    with pytest.raises(lin.BenchError):
+        lin.check_binary(weights)
+
+
+def test_binary_check_fails_on_one_half_swapped_or_a_bad_value():
+    weights = ideal_weights()
+    weights["nl4"], weights["nl3"] = weights["nl3"], weights["nl4"]
+    with pytest.raises(lin.BenchError):
+        lin.check_binary(weights)
+    for name, value in (("ph_dummy", 0.0), ("pl8", float("nan")), ("parasitic_n", -1e-15)):
+        weights = ideal_weights()
+        weights[name] = value
+        with pytest.raises(lin.BenchError):
+            lin.check_binary(weights)
+
+
+# mismatch spread and scaling
+
+def test_unit_spread_of_known_errors():
+    weights = ideal_weights()
+    assert lin.unit_spread(weights) == pytest.approx(0, abs=1e-12)
+    # +-1 % of a unit on each 1-unit group only, balanced so that the mean unit stays put
+    for half, sign in zip(lin.HALVES, (1, -1, 1, -1)):
+        weights[lin.weight_name(half, "0")] = UNIT * (1 + 0.01 * sign)
+    assert lin.unit_spread(weights) == pytest.approx(0.01 * np.sqrt(4 / 40), rel=1e-6)
+
+
+def test_scale_mismatch_multiplies_the_errors_only():
+    weights = ideal_weights()
+    weights["ph8"] = 256 * UNIT + 2e-15
+    weights["nl8"] = 256 * UNIT - 2e-15
+    scaled = lin.scale_mismatch(weights, 3)
+    assert scaled["ph8"] - 256 * UNIT == pytest.approx(6e-15, rel=1e-6)
+    assert scaled["nl8"] - 256 * UNIT == pytest.approx(-6e-15, rel=1e-6)
+    assert scaled["pl5"] == pytest.approx(32 * UNIT)
+    assert scaled["parasitic_p"] == weights["parasitic_p"]
+
+
+# transfer errors
+
+def ideal_transitions(lsb=3.0 / 1024):
+    return (np.arange(1, lin.CODES) - 512) * lsb
+
+
+def test_ideal_transfer_has_no_error():
+    dnl, inl, lsb = lin.transfer_errors(ideal_transitions())
+    assert dnl.shape == (lin.CODES - 2,) and inl.shape == (lin.CODES - 1,)
+    assert lsb == pytest.approx(3.0 / 1024)
+    assert np.max(np.abs(dnl)) < 1e-9 and np.max(np.abs(inl)) < 1e-9
+
+
+def test_one_moved_transition_gives_its_dnl_and_inl():
+    lsb = 3.0 / 1024
+    levels = ideal_transitions(lsb)
+    levels[299] += 0.25 * lsb
+    dnl, inl, _ = lin.transfer_errors(levels)
+    # dnl[i] is code i + 1 and inl[i] is transition i + 1
+    assert dnl[298] == pytest.approx(0.25)
+    assert dnl[299] == pytest.approx(-0.25)
+    assert inl[299] == pytest.approx(0.25)
+    assert lin.largest(inl) == (299, pytest.approx(0.25))
+
+
+def test_missing_code_reads_minus_one():
+    levels = ideal_transitions()
+    levels[600] = levels[601]
+    dnl, _, _ = lin.transfer_errors(levels)
+    assert dnl[600] == pytest.approx(-1, abs=0.01)
+    assert dnl[599] == pytest.approx(1, abs=0.01)
+
+
+def test_endpoint_and_best_fit_inl_of_a_bow():
+    codes = np.arange(1, lin.CODES)
+    bow = 0.5 * (1 - ((codes - 512) / 511) ** 2)
+    levels = ideal_transitions() + bow * 3.0 / 1024
+    _, inl, _ = lin.transfer_errors(levels)
+    assert np.max(inl) == pytest.approx(0.5, abs=1e-3)
+    fit = lin.best_fit_inl(levels)
+    assert np.max(np.abs(fit)) == pytest.approx(1 / 3, abs=0.01)
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "down", "flat"])
+def test_transfer_errors_fail_on_bad_transitions(damage):
+    levels = ideal_transitions()
+    if damage == "short":
+        levels = levels[:-1]
+    elif damage == "nan":
+        levels[10] = np.nan
+    elif damage == "down":
+        levels[10], levels[11] = levels[11], levels[10]
+    else:
+        levels[:] = 0.0
+    with pytest.raises(lin.BenchError):
+        lin.transfer_errors(levels)
+
+
+def test_largest_takes_the_magnitude_in_either_order():
+    assert lin.largest([0.1, -0.3, 0.2]) == (1, -0.3)
+    assert lin.largest([0.2, 0.3, -0.1]) == (1, 0.3)
+    assert lin.largest([-0.4, 0.3]) == (0, -0.4)
+    assert lin.largest([0.3, -0.4]) == (1, -0.4)
+    with pytest.raises(lin.BenchError):
+        lin.largest([])
+
+
+def transition_text(levels):
+    return "".join(f"transition {code} {value:.12e}\n" for code, value in
+                   zip(range(1, lin.CODES), levels))
+
+
+def test_read_transitions_reads_every_code():
+    text = "# lag 1\n" + transition_text(ideal_transitions())
+    assert np.allclose(lin.read_transitions(text), ideal_transitions())
+
+
+@pytest.mark.parametrize("damage", ["missing", "repeated", "garbled", "out of range"])
+def test_read_transitions_fails_on_bad_output(damage):
+    text = transition_text(ideal_transitions())
+    if damage == "missing":
+        text = text.replace("transition 700 ", "# transition 700 ")
+    elif damage == "repeated":
+        text += "transition 5 0.1\n"
+    elif damage == "garbled":
+        text = text.replace("transition 9 ", "transition 9 x")
+    else:
+        text = text.replace("transition 1023 ", "transition 1024 ")
+    with pytest.raises(lin.BenchError):
+        lin.read_transitions(text)
+
+
+# parameter files
+
+def test_parameter_file_round_trip(tmp_path):
+    weights = ideal_weights(17e-15, 19e-15)
+    weights["nh6"] *= 1.01
+    lin.write_parameters(tmp_path / "model.params", weights)
+    assert lin.read_parameters(tmp_path / "model.params") == pytest.approx(weights, rel=1e-11)
+
+
+def test_write_parameters_needs_every_value(tmp_path):
+    weights = ideal_weights()
+    del weights["parasitic_n"]
+    with pytest.raises(lin.BenchError):
+        lin.write_parameters(tmp_path / "model.params", weights)
+
+
+# model core in icarus
+
+def model_errors(weights, tmp_path):
+    need_tool("iverilog")
+    transitions = lin.run_model(weights, tmp_path)
+    dnl, inl, _ = lin.transfer_errors(transitions)
+    return dnl, inl
+
+
+def test_model_with_ideal_weights_is_linear(tmp_path):
+    dnl, inl = model_errors(ideal_weights(), tmp_path)
+    assert np.max(np.abs(dnl)) < 1e-3
+    assert np.max(np.abs(inl)) < 1e-3
+
+
+def test_model_with_a_short_msb_minus_one_group(tmp_path):
+    # The P-side H group of 128 units holds 127. It falls only when the second decision is
+    # low, so the lower transitions of codes 1 to 255 and 513 to 767 move up by half an LSB.
+    weights = ideal_weights()
+    weights["ph7"] = 127 * UNIT
+    dnl, _ = model_errors(weights, tmp_path)
+    assert dnl[511] == pytest.approx(0.5, abs=0.01)
+    assert dnl[254] == pytest.approx(-0.5, abs=0.01)
+    assert dnl[766] == pytest.approx(-0.5, abs=0.01)
+    others = np.delete(dnl, [254, 511, 766])
+    assert np.max(np.abs(others)) < 0.01
+
+
+def test_model_with_swapped_bits_misses_codes(tmp_path):
+    weights = ideal_weights()
+    for half in lin.HALVES:
+        weights[f"{half}7"], weights[f"{half}6"] = weights[f"{half}6"], weights[f"{half}7"]
+    dnl, _ = model_errors(weights, tmp_path)
+    assert np.min(dnl) == pytest.approx(-1, abs=0.01)
+
+
+def write_text_parameters(path, weights, replace=None):
+    lin.write_parameters(path, weights)
+    if replace:
+        path.write_text(path.read_text().replace(*replace))
+
+
+@pytest.mark.parametrize("replace", [
+    ("ph3 ", "ph3 abc "),
+    ("nl_dummy", "nl_dumy"),
+    ("pl5 ", "# pl5 "),
+    ("parasitic_p ", "parasitic_n "),
+    ("nh0 ", "nh0 1e-15 "),
+    ("pl2 ", "pl2 -"),
+])
+def test_model_stops_on_a_garbled_parameter_file(tmp_path, replace):
+    need_tool("iverilog")
+    parameters = tmp_path / "model.params"
+    write_text_parameters(parameters, ideal_weights(), replace)
+    with pytest.raises(lin.BenchError):
+        lin.simulate_model(parameters, tmp_path)
+
+
+def test_model_stops_without_a_parameter_file(tmp_path):
+    need_tool("iverilog")
+    with pytest.raises(lin.BenchError):
+        lin.simulate_model(tmp_path / "missing.params", tmp_path)
