@@ -52,7 +52,7 @@ pending:
 
 test: rtl model unit logic signoff
 
-# outside CI: about an hour on 8 cores, and it rewrites sweep/record.md
+# outside CI: about an hour on 8 cores, and it rewrites sweep/blocks.md and sweep/conversions.md
 sweep: rtl
 	$(PYTHON) scripts/sweep.py
 

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan.
 They worked concrete cases by hand and ran no simulation. A second reading of the plan added the cases
-R2-1 to R2-4, also found by hand. Each line names the failing case, its severity, the fix and the run
-or test that covers it now. A case whose covering run is not built yet says so.
+R2-1 to R2-4, also found by hand. The first circuit was then read as a whole, with the waveforms of a
+sign-off run, which added R3-1 to R3-7. Each line names the failing case, its severity, the fix and the
+run or test that covers it now. A case whose covering run is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +49,7 @@ or test that covers it now. A case whose covering run is not built yet says so.
        width offset.
      - serious
      - Every weight is built from 1.0 um units, each its own instance.
-     - cells/dac_array.spice by construction; the linearity bench is not built yet
+     - linearity.dnl_lsb and inl_lsb, 20 seeds at tt (benches/linearity.py)
    * - DR-6
      - With top_p on the comparator's positive input every decision is inverted, and a free-sign fit
        hides it.
@@ -92,3 +93,58 @@ or test that covers it now. A case whose covering run is not built yet says so.
      - A flag set by the clk edge that ends the trial gates the pass flop's data input. The flop is
        still read one period later.
      - tests/sar_ctrl_search_tb.sv (late pulse with T_bit = 17.0 ns and drive at 3 ns)
+   * - R3-1
+     - The sampling bench read top_p - top_n 2.5 ns after drive with up = dn = 0, where each top plate
+       sits about 0.35 V from vcm on the nonlinear input capacitance of the comparator and the
+       junctions of the top-plate switches. The conversion decides near balance, where that charge
+       has returned.
+     - serious
+     - The bench reads the residue at each sample's own final code and reconstructs the held sample
+       as the DAC level less the residue over the array gain. The first-state figure is still
+       printed as a diagnostic.
+     - sampling.sfdr_db at every corner; tests/test_sampling_measure.py (planted third harmonic,
+       shifted codes, residue of the wrong sign)
+   * - R3-2
+     - The bootstrap's pull-down cascodes sit in p-wells in deep n-well, but the deep n-well had no
+       node and no junctions in the netlist. On vdd it would be forward-biased by about 1 V by the
+       upper p-well, which follows the boosted gate.
+     - serious
+     - The deep n-well is tied to boost_top, and the kit's p-well to deep n-well and deep n-well to
+       substrate diodes are in cells/bootstrap.spice with estimated areas.
+     - sampling.well_forward_v against the project row well_forward at every corner
+   * - R3-3
+     - The vcm divider (67 uA) and the bias's reference branch (7.2 uA) drew DC through the 100 ohm
+       reference sources, so the full scale was 2.94 Vpp and a 3.0 Vpp input clipped.
+     - serious
+     - vcm comes from a divider on vdd, and vrefp sets the bias's reference branch on a gate. The
+       reference delivers no DC current.
+     - conversion.fs_range_vpp against the project row fs_range (at least 3.0 Vpp) at every corner
+   * - R3-4
+     - The driver step deck counted a reference switch as on from 0.35 V of gate drive against vdd
+       or vss, while the PMOS's source sits at vrefp and the NMOS's at vrefn.
+     - minor
+     - The thresholds are referred to each switch's source. An overlap of 0.04 to 0.05 ns remained
+       at the end of a trial, so the controller now holds up and dn until the next conversion
+       starts.
+     - dac_driver_step rows at every corner; tests/sar_ctrl_search_tb.sv (no up or dn bit falls
+       while drive is high)
+   * - R3-5
+     - valid rose at the second clk edge after reset for the warm-up conversion, run at code 0 with
+       less ckb low time than the settling and recovery need.
+     - minor
+     - valid rises only for conversions finished after cal_done.
+     - tests/sar_ctrl_search_tb.sv (valid with cal_done low fails every case)
+   * - R3-6
+     - With the drift of T_bit over supply and temperature, ten decisions could end 22 ns before the
+       next sample, while the sampling bench tracked for 30 ns.
+     - minor
+     - The sampling bench tracks for the shortest time that the cross-calibrated conversions of
+       ``make sweep`` leave.
+     - sampling.sfdr_db; sweep/record.md
+   * - R3-7
+     - The kit has two mismatch figures for cap_mim_m3_1, 0.47 %.um in the combined models that
+       sign-off simulates and 2.8 %.um in the older ngspice model files.
+     - note
+     - The 1.0 um unit stays. The README says which model the DNL and INL figures rest on and what
+       the older figure would give.
+     - linearity rows, 20 seeds at tt; README, section on capacitor mismatch

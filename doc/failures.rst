@@ -46,6 +46,20 @@ Delay-line power
    60 uW planned for the delay line and phases together. A bias branch at a quarter of the current
    made code 0 take 17.2 ns at ss_cold and was reverted. The 0.6 mW limit still has room.
 
+Reference current of the bias
+   The vcm divider (about 67 uA) and the bias's reference branch (7.2 uA) drew DC from vrefp and
+   vrefn through the 100 ohm sources, so the pins saw 0.7366 V at tt and the full scale shrank to
+   2.94 Vpp. vcm now comes from a 20k divider on vdd, since range scaling needs only one vcm shared
+   by the L halves and the top plates, and vrefp sets the reference branch on the gate of a
+   follower with a source resistor, so the reference delivers no DC current (0 A at every corner,
+   plain ngspice operating points of the bias cell). The first follower had its drain on the
+   4/2 PMOS diode, whose gate sat at 0.25 V at ss_cold, so the follower left saturation and the
+   current fell to 7.2 uA against 8.5 uA before. The PMOS mirror is now 16/2 and keeps that node
+   above 0.4 V. The same change cut the drift of T_bit at code 8 between (1.9 V, 85 C) and
+   (1.7 V, -20 C) from 6.4 % to 1.1 % (16.01 ns and 15.84 ns, ``signoff sim`` of the delay_line
+   bench at tt with ``--at vdd=1.9 --at temp=85`` and ``--at vdd=1.7 --at temp=-20``), with code 0
+   at 11.48 ns at ss_cold and code 15 at 20.01 ns at ff_hot.
+
 Controller co-simulation
 ------------------------
 
@@ -131,15 +145,38 @@ Simulation cost
    CPU-minutes a corner on a loaded machine.
 
 Overlap when up and dn clear with drive high
-   The new cell relies on up and dn falling only after drive has fallen. The controller clears them on
-   the clk edge that ends a trial or abandons a conversion, while drive falls about 1 ns later through
-   phases. Both reference switches of a plate are then on for 0.11 to 0.13 ns (dac_driver_step,
-   every corner). Normal conversions show no overlap. The fix is either a third input on the first
-   gate or a controller that holds up and dn until drive has fallen. The row driver_trial_overlap
-   stays in signoff/pending.
+   The new cell relies on up and dn falling only after drive has fallen. The controller cleared them
+   on the clk edge that ends a trial or abandons a conversion, while drive falls about 1 ns later
+   through phases. Both reference switches of a plate were then on for 0.11 to 0.13 ns
+   (dac_driver_step, every corner). Normal conversions showed no overlap. Those figures counted a
+   switch as on from 0.35 V of gate drive against vdd or vss, but the PMOS's source sits at vrefp
+   and the NMOS's at vrefn. Referred to each switch's own source, the overlap was still 0.048,
+   0.041 and 0.047 ns at tt, ss_cold and ff_hot (``signoff sim`` of the dac_driver_step bench at
+   each corner). The controller now holds up and dn until the next conversion starts, and the step
+   deck ends its second conversion as a trial does. The overlap is 0 at every corner, and the
+   break-before-make gap is 0.088, 0.114 and 0.070 ns (same runs). The controller testbench fails on
+   any up or dn bit that falls while drive is high, and failed 53 times on the old controller.
 
 Settling at ss_cold
    A bit 8 step settles to 0.25 LSB in 2.41 ns at tt and 1.81 ns at ff_hot but 3.47 ns at ss_cold,
    against 2.5 ns in the budget (3.57 ns with the first output sizes, 3.79 ns with the old cell).
    After the gates have swung, the rest is the time constant of the switches and the 100 ohm
    reference source. The ckb low phase of about 8 ns still covers it.
+
+Linearity bench and model core
+------------------------------
+
+Model core speed in Icarus
+   The first model core summed the 40 weights in a loop at every DAC step. Icarus spends about 2 us
+   on a loop iteration, so the 25,600 conversions that find the 1023 transitions of one seed took 57 s
+   of CPU (hand run of benches/linearity_tb.sv with ideal weights). The capacitance that each pattern
+   of up or dn moves is now tabulated when the weights are read, and the same run takes 4 s.
+
+Case on strings in Icarus
+   A case statement on a string compiled into an operand width mismatch at run time, and every
+   parameter name read as a repeat. The model looks names up with if chains.
+
+Mismatch draws outside signoff
+   The same seed gave other weights in a plain ngspice run than under signoff (unit spread 0.30 %
+   against 0.41 % for seed 3), because signoff's .spiceinit selects the hsa compatibility mode. Hand
+   estimates therefore start from the parameter files that a signoff run leaves in its run folders.
