@@ -7,6 +7,8 @@ VVP := $(BUILD)/rtl/sar_ctrl_cosim.vvp
 MODEL := $(BUILD)/model/linearity_tb.vvp
 MODEL_SOURCES := rtl/sar_ctrl.sv model/ottsar_model.sv benches/linearity_tb.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+include layout/Makefile.inc
+
 CONVERSION_LOG := $(BUILD)/signoff/ottsar.sim.conversion/spec/conversion/tt/command.log
 
 .PHONY: all convert rtl model unit logic test signoff pending sweep clean
@@ -37,7 +39,7 @@ logic: rtl
 	iverilog -g2012 -Wall -o $(BUILD)/tests/sar_ctrl_search_tb.vvp rtl/sar_ctrl.sv tests/sar_ctrl_search_tb.sv
 	vvp -n $(BUILD)/tests/sar_ctrl_search_tb.vvp
 
-signoff: rtl
+signoff: rtl layout
 	@mkdir -p $(BUILD); status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
 	  code=$${PIPESTATUS[0]}; \
@@ -50,7 +52,7 @@ pending:
 	@echo "signoff/pending, open items:"
 	@cat signoff/pending
 
-test: rtl model unit logic signoff
+test: rtl model layout unit logic signoff
 
 # outside CI: about an hour on 8 cores, and it rewrites sweep/blocks.md and sweep/conversions.md
 sweep: rtl
