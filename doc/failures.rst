@@ -180,3 +180,33 @@ Mismatch draws outside signoff
    The same seed gave other weights in a plain ngspice run than under signoff (unit spread 0.30 %
    against 0.41 % for seed 3), because signoff's .spiceinit selects the hsa compatibility mode. Hand
    estimates therefore start from the parameter files that a signoff run leaves in its run folders.
+
+DAC array layout
+----------------
+
+Strips facing the next row's plates
+   In the first drawing every row had the same orientation, and its tracks sat just under the cap
+   zone. Extraction (``signoff extract signoff/dac_array.toml dac_array``) gave top-plate wiring of
+   0.23 fF a unit for the 256-unit groups and up to 0.50 fF for the one-unit groups. The PH and NH
+   groups also gained about 1.1 fF from strips facing the next row's plates. Odd rows are now flipped
+   and paired cap to cap within one side, H with L. Vss metal4 sheets cover the track zones, and a
+   vss track runs above each row's tracks.
+
+Band next to the ring
+   With those changes the weight error was 0.4653 LSB at tt on nh8 (``signoff sim
+   signoff/dac_array.toml dac_weights --corner tt``, extracted). The band trunk nearest the array
+   lay 0.8 um from ring units tied to the top plates, and gained 1.2 fF to its own top plate and
+   1.3 fF to the other. A vss metal3 guard now separates each band from the array, and the row ends,
+   which face top-plate ring units, are shared among the 256-, 128-, 64- and 32-unit groups in
+   proportion. The error fell to 0.0342 LSB at tt.
+
+Top-plate load of the sheets
+   Moving the sheets from 0.6 to 1.0 um off the strips cut each top plate's wiring to vss from 308
+   to 252 fF. The error became 0.0386 LSB at tt, 0.0312 at ss_cold and 0.0495 at ff_hot
+   (``signoff run signoff/dac_array.toml``). A 1.2 um gap gave 233 fF and 0.0535 LSB at tt, and no
+   sheets gave 119 fF and 0.9356 LSB at tt. Both were rejected. Each top plate therefore carries
+   about 280 fF of fixed wiring, against the 100 fF first estimated.
+
+Lost via cuts
+   Contacts centred off the 5 nm grid came out 0.275 um wide, so Magic wrote no cut into the GDS
+   and LVS found sources open in one bank. Contact centres now snap to the grid.
