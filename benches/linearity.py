@@ -202,12 +202,14 @@ def read_weights(log_text):
     return weights
 
 
-def check_binary(weights):
-    """Raise unless every group is within BINARY_TOLERANCE of its binary share of its half.
+def binary_deviations(weights):
+    """Groups further than BINARY_TOLERANCE from their binary share of their half.
 
-    Two exchanged groups are off by a factor of 2 at least, so a misread port order
-    stops here, while mismatch moves a group by a few percent at most.
+    Two exchanged groups are off by a factor of 2 at least, while mismatch moves a group by a
+    few percent at most. Such groups are reported rather than refused, because a wrongly
+    wired array must still show its DNL. Values that are no capacitance raise.
     """
+    deviations = []
     for half in HALVES:
         values = {group: weights[weight_name(half, group)] for group in GROUPS}
         if not all(np.isfinite(value) and value > 0 for value in values.values()):
@@ -216,11 +218,11 @@ def check_binary(weights):
         for group, value in values.items():
             ratio = value / (unit * UNITS[group])
             if abs(ratio - 1) > BINARY_TOLERANCE:
-                raise BenchError(
-                    f"{weight_name(half, group)} is {ratio:.3f} times its binary share")
+                deviations.append(f"{weight_name(half, group)} is {ratio:.3f} times its binary share")
     for side in "pn":
         if not weights[f"parasitic_{side}"] >= 0:
             raise BenchError(f"top-plate parasitic of side {side} is negative")
+    return deviations
 
 
 def unit_spread(weights):
@@ -386,11 +388,11 @@ def main():
             weights = read_parameters(args.parameters)
         else:
             weights = measure_weights(args.header, args.netlist, work)
-        check_binary(weights)
+        deviations = binary_deviations(weights)
         spread = unit_spread(weights)
         if args.mismatch_scale != 1.0:
             weights = scale_mismatch(weights, args.mismatch_scale)
-            check_binary(weights)
+            deviations = binary_deviations(weights)
         transitions = run_model(weights, work)
         dnl, inl, lsb = transfer_errors(transitions)
         dnl_code, dnl_worst = largest(dnl)
@@ -404,6 +406,8 @@ def main():
               f"errors scaled by {args.mismatch_scale:g}")
     else:
         print("# model core with the dac_array weights measured at this seed")
+    for deviation in deviations:
+        print(f"# not binary: {deviation}")
     print(f"# unit spread {100 * spread:.3f} % from the group errors, before any scaling")
     print(f"# top-plate parasitic {weights['parasitic_p'] * 1e15:.2f} fF (p), "
           f"{weights['parasitic_n'] * 1e15:.2f} fF (n)")

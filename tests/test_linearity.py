@@ -183,33 +183,34 @@ def test_read_weights_fails_on_a_bad_log(damage):
 # binary check
 
 def test_binary_check_passes_ideal_and_mismatched_weights():
-    lin.check_binary(ideal_weights())
+    assert lin.binary_deviations(ideal_weights()) == []
     rng = np.random.default_rng(1)
     weights = {name: value * (1 + 0.03 * rng.standard_normal()) if not name.startswith("parasitic")
                else value for name, value in ideal_weights().items()}
-    lin.check_binary(weights)
+    assert lin.binary_deviations(weights) == []
 
 
 @pytest.mark.parametrize("first, second", [("7", "6"), ("1", "0"), ("8", "5")])
-def test_binary_check_fails_on_swapped_bits(first, second):
+def test_binary_check_reports_swapped_bits(first, second):
     weights = ideal_weights()
     for half in lin.HALVES:
         a, b = lin.weight_name(half, first), lin.weight_name(half, second)
         weights[a], weights[b] = weights[b], weights[a]
-    with pytest.raises(lin.BenchError):
-        lin.check_binary(weights)
+    deviations = lin.binary_deviations(weights)
+    assert len(deviations) == 2 * len(lin.HALVES)
+    assert any(message.startswith(lin.weight_name("ph", first)) for message in deviations)
+    assert any(message.startswith(lin.weight_name("nl", second)) for message in deviations)
 
 
-def test_binary_check_fails_on_one_half_swapped_or_a_bad_value():
+def test_binary_check_reports_one_half_swapped_and_fails_on_a_bad_value():
     weights = ideal_weights()
     weights["nl4"], weights["nl3"] = weights["nl3"], weights["nl4"]
-    with pytest.raises(lin.BenchError):
-        lin.check_binary(weights)
+    assert [message.split()[0] for message in lin.binary_deviations(weights)] == ["nl4", "nl3"]
     for name, value in (("ph_dummy", 0.0), ("pl8", float("nan")), ("parasitic_n", -1e-15)):
         weights = ideal_weights()
         weights[name] = value
         with pytest.raises(lin.BenchError):
-            lin.check_binary(weights)
+            lin.binary_deviations(weights)
 
 
 # mismatch spread and scaling
