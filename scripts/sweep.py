@@ -106,14 +106,17 @@ def header(title, started):
             "less waveform ranges.", ""]
 
 
-def sweep_blocks(cores):
+def sweep_blocks(cores, benches):
     started = datetime.datetime.now(datetime.timezone.utc)
     corners = ",".join(name for name, _ in CROSSINGS)
-    result = run("blocks", [*BLOCK_BENCHES, "--corner", corners, "-j", str(cores)])
+    result = run("blocks", [*benches, "--corner", corners, "-j", str(cores)])
     text = header("Block benches at the crossings", started)
     text += ["| crossing | what it crosses |", "|---|---|"]
     text += [f"| {name} | {words} |" for name, words in CROSSINGS]
     text += [""] + section(result, "Runs")
+    left_out = [bench for bench in BLOCK_BENCHES if bench not in benches]
+    if left_out:
+        text += [f"Not run in this sweep: {', '.join(left_out)}.", ""]
     (RECORD / "blocks.md").write_text("\n".join(text))
     return [] if result["code"] == 0 else ["blocks"]
 
@@ -161,13 +164,19 @@ def main():
     parser.add_argument("part", nargs="?", choices=["blocks", "conversions"],
                         help="one part only (default: both)")
     parser.add_argument("-j", type=int, default=6, help="cores for the block benches")
+    parser.add_argument("--benches", default=",".join(BLOCK_BENCHES),
+                        help="block benches to run, with commas between them")
     args = parser.parse_args()
 
     failed = []
     if args.part in (None, "conversions"):
         failed += sweep_conversions()
     if args.part in (None, "blocks"):
-        failed += sweep_blocks(args.j)
+        benches = args.benches.split(",")
+        unknown = [bench for bench in benches if bench not in BLOCK_BENCHES]
+        if unknown:
+            parser.error(f"unknown block benches {unknown}")
+        failed += sweep_blocks(args.j, benches)
     print(f"sweep: records in {RECORD.relative_to(ROOT)}")
     if failed:
         print(f"sweep: failed or unread: {failed}", file=sys.stderr)
