@@ -7,15 +7,15 @@ VVP := $(BUILD)/rtl/sar_ctrl_cosim.vvp
 MODEL := $(BUILD)/model/linearity_tb.vvp
 MODEL_SOURCES := rtl/sar_ctrl.sv model/ottsar_model.sv benches/linearity_tb.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-include layout/Makefile.inc
-
 CONVERSION_LOG := $(BUILD)/signoff/ottsar.sim.conversion/spec/conversion/tt/command.log
 
 .PHONY: all convert rtl model unit logic test signoff pending sweep clean
 
 all: convert
 
-convert: rtl
+include layout/Makefile.inc
+
+convert: rtl layout
 	$(SIGNOFF) sim signoff/ottsar.toml conversion --corner tt
 	@grep '^# level' $(CONVERSION_LOG)
 
