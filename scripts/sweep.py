@@ -62,8 +62,9 @@ def figures(output, bench):
 
 
 def delay_code(result):
+    # signoff exits 1 whenever a row is missed or pending, so only the figure itself counts
     value = figures(result["output"], "conversion").get("delay_code")
-    if result["code"] != 0 or value is None:
+    if value is None:
         raise SweepError(f"{result['name']} found no delay code (exit {result['code']})")
     code = float(value)
     if code != int(code) or not 0 <= code <= 15:
@@ -118,35 +119,60 @@ def sweep_blocks(cores, benches):
     if left_out:
         text += [f"Not run in this sweep: {', '.join(left_out)}.", ""]
     (RECORD / "blocks.md").write_text("\n".join(text))
-    return [] if result["code"] == 0 else ["blocks"]
+    printed = {bench for bench in benches if figures(result["output"], bench)}
+    return [f"blocks: {bench}" for bench in benches if bench not in printed]
 
 
-def sweep_conversions():
+def reused(name):
+    """A search run of an earlier sweep, read back from its log."""
+    log = ROOT / OUT / f"{name}.log"
+    if not log.is_file():
+        raise SweepError(f"{log.relative_to(ROOT)} is missing, so the search cannot be reused")
+    return {"name": name, "command": f"(read back from {log.relative_to(ROOT)})", "environment": {},
+            "code": 0, "output": log.read_text()}
+
+
+def sweep_conversions(reuse=False):
     started = datetime.datetime.now(datetime.timezone.utc)
     problems = []
     with ThreadPoolExecutor(max_workers=2) as pool:
-        searches = {side: pool.submit(run, f"search_{side}", ["conversion", "--corner", "tt", "--at",
-                                      f"vdd={vdd}", "--at", f"temp={temp}"])
-                    for side, (vdd, temp) in DRIFT.items()}
-        searches = {side: future.result() for side, future in searches.items()}
-        crossed = {}
-        for side, other in (("cold", "hot"), ("hot", "cold")):
+        if reuse:
+            searches = {side: reused(f"search_{side}") for side in DRIFT}
+        else:
+            searches = {side: pool.submit(run, f"search_{side}", ["conversion", "--corner", "tt", "--at",
+                                          f"vdd={vdd}", "--at", f"temp={temp}"])
+                        for side, (vdd, temp) in DRIFT.items()}
+            searches = {side: future.result() for side, future in searches.items()}
+        codes = {}
+        for side in DRIFT:
             try:
-                code = delay_code(searches[other])
+                codes[side] = delay_code(searches[side])
             except SweepError as error:
                 problems.append(str(error))
+        crossed = {}
+        for side, other in (("cold", "hot"), ("hot", "cold")):
+            if side not in codes or other not in codes:
+                continue
+            if codes[side] == codes[other]:
+                # the search at this end already converted with the other end's code
+                crossed[side] = searches[side]
                 continue
             vdd, temp = DRIFT[side]
             crossed[side] = pool.submit(run, f"crossed_{side}", ["conversion", "--corner", "tt", "--at",
                                         f"vdd={vdd}", "--at", f"temp={temp}"],
-                                        {"OTTSAR_FORCE_CODE": str(code)})
-        crossed = {side: future.result() for side, future in crossed.items()}
+                                        {"OTTSAR_FORCE_CODE": str(codes[other])})
+        crossed = {side: result if isinstance(result, dict) else result.result()
+                   for side, result in crossed.items()}
 
     text = header("Conversions with the delay code found at the other extreme", started)
     for side, (vdd, temp) in DRIFT.items():
         text += section(searches[side], f"Search and conversion at tt, {vdd} V, {temp} C")
     for side, result in crossed.items():
         vdd, temp = DRIFT[side]
+        if result is searches[side]:
+            text += [f"The search at tt, {vdd} V, {temp} C chose code {codes[side]}, the code found at "
+                     "the other end, so its own conversions above are the crossed ones.", ""]
+            continue
         text += section(result, f"Conversion at tt, {vdd} V, {temp} C, with the code found at the other end")
     margins = [figures(result["output"], "conversion").get("end_margin_ns") for result in crossed.values()]
     if len(margins) == len(DRIFT) and None not in margins:
@@ -155,7 +181,8 @@ def sweep_conversions():
         problems.append("a crossed conversion printed no end margin")
     text += [f"Not run or not read: {problem}." for problem in problems]
     (RECORD / "conversions.md").write_text("\n".join(text) + "\n")
-    failed = [r["name"] for r in [*searches.values(), *crossed.values()] if r["code"] != 0]
+    failed = [r["name"] for r in [*searches.values(), *crossed.values()]
+              if not figures(r["output"], "conversion")]
     return failed + problems
 
 
@@ -164,13 +191,15 @@ def main():
     parser.add_argument("part", nargs="?", choices=["blocks", "conversions"],
                         help="one part only (default: both)")
     parser.add_argument("-j", type=int, default=6, help="cores for the block benches")
+    parser.add_argument("--reuse-searches", action="store_true",
+                        help="read the two searches back from the logs of an earlier sweep")
     parser.add_argument("--benches", default=",".join(BLOCK_BENCHES),
                         help="block benches to run, with commas between them")
     args = parser.parse_args()
 
     failed = []
     if args.part in (None, "conversions"):
-        failed += sweep_conversions()
+        failed += sweep_conversions(args.reuse_searches)
     if args.part in (None, "blocks"):
         benches = args.benches.split(",")
         unknown = [bench for bench in benches if bench not in BLOCK_BENCHES]

@@ -24,8 +24,13 @@ def test_delay_code_is_read():
     assert delay_code(result(OUTPUT)) == 11
 
 
+def test_delay_code_of_a_run_with_a_pending_row():
+    # signoff exits 1 for a row that is pending, while the bench itself ran
+    assert delay_code(result(OUTPUT, 1)) == 11
+
+
 @pytest.mark.parametrize("output, code", [
-    (OUTPUT, 1),
+    (OUTPUT.replace("delay_code=11", "delay_code=-1"), 1),
     (OUTPUT.replace("delay_code=11", "delay_code=19"), 0),
     (OUTPUT.replace("delay_code=11", "delay_code=4.5"), 0),
     (OUTPUT.replace("delay_code=11, ", ""), 0),
