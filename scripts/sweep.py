@@ -86,7 +86,10 @@ def section(result, title):
     text = [f"## {title}", "", f"`{result['command']}`"]
     if result["environment"]:
         text[-1] += " with " + ", ".join(f"{k}={v}" for k, v in result["environment"].items())
-    text += ["", f"exit {result['code']}" + ("" if result["code"] == 0 else ", a failed run"), "", "```"]
+    if result["code"] is not None:
+        # signoff exits 1 when any row is missed or pending, so the rows below tell which
+        text += ["", f"signoff exit {result['code']}"]
+    text += ["", "```"]
     text += summary_lines(result) or ["(nothing printed)"]
     text += ["```", ""]
     return text
@@ -95,7 +98,9 @@ def section(result, title):
 def state():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                           text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    # the sweep's own script and records do not count as a change of the design
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                            ":!scripts/sweep.py", ":!sweep"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     return head + (" with uncommitted changes" if dirty else "")
 
@@ -129,7 +134,7 @@ def reused(name):
     if not log.is_file():
         raise SweepError(f"{log.relative_to(ROOT)} is missing, so the search cannot be reused")
     return {"name": name, "command": f"(read back from {log.relative_to(ROOT)})", "environment": {},
-            "code": 0, "output": log.read_text()}
+            "code": None, "output": log.read_text()}
 
 
 def sweep_conversions(reuse=False):
