@@ -29,8 +29,16 @@ BITS = [f"data{k}" for k in range(9, -1, -1)]
 CODE_PINS = [f"code{k}" for k in range(3, -1, -1)]
 # make sweep converts at one condition with the code that the search found at another
 FORCE_CODE = "OTTSAR_FORCE_CODE"
+# bottom plates of the 256-unit groups; an extracted array is flat, so x1/n becomes x1_n
 HIGH_PLATE = "xdut.xdac.xph.bottom8"
 LOW_PLATE = "xdut.xdac.xpl.bottom8"
+
+
+def plate_probes(netlist_text):
+    """Names of the H and L bottom-plate probes in the array that the netlist holds."""
+    if "xph_bottom8" in netlist_text and "xpl_bottom8" in netlist_text:
+        return HIGH_PLATE.replace("xph.", "xph_"), LOW_PLATE.replace("xpl.", "xpl_")
+    return HIGH_PLATE, LOW_PLATE
 
 
 def level_order():
@@ -90,7 +98,8 @@ def write_deck(path, header, netlist, cosim, vcmi, vdd, schedule, stop, code=Non
     common = f"{bus('up', 9)} {bus('dn', 9)} ring_en track_req"
     ports = f"{common} {bus('code', 4)}"
     probes = ["clk", "ckb", "drive", "track_req", "cal_done", "valid", "vinp", "vinn",
-              "xdut.top_p", "xdut.top_n", "xdut.vcm", HIGH_PLATE, LOW_PLATE] + BITS + CODE_PINS
+              "xdut.top_p", "xdut.top_n", "xdut.vcm", *plate_probes(Path(netlist).read_text())]
+    probes += BITS + CODE_PINS
     saves = " ".join(f"v({name})" for name in probes)
     deck = f"""ottsar conversion bench
 .include {header}
@@ -132,7 +141,7 @@ write conversion.raw
     return first_level
 
 
-def figures(raw, vdd, vrefp, vrefn, schedule, first_level):
+def figures(raw, vdd, vrefp, vrefn, schedule, first_level, plates=(HIGH_PLATE, LOW_PLATE)):
     time = signal(raw, "time")
     half = vdd / 2
     wave = lambda name: signal(raw, f"v({name})")  # noqa: E731
@@ -151,9 +160,9 @@ def figures(raw, vdd, vrefp, vrefn, schedule, first_level):
     ckb_rises = measure.crossings(time, wave("ckb"), half, "rise")
     for index, (start, stop) in enumerate(zip(level_edges[:-1], level_edges[1:])):
         sampled = start - 0.2e-9
-        high_error.append(measure.level_at(time, wave(HIGH_PLATE), sampled)
+        high_error.append(measure.level_at(time, wave(plates[0]), sampled)
                           - measure.level_at(time, wave("vinp"), sampled))
-        low_error.append(measure.level_at(time, wave(LOW_PLATE), sampled)
+        low_error.append(measure.level_at(time, wave(plates[1]), sampled)
                          - measure.level_at(time, wave("xdut.vcm"), sampled))
         read_at = stop + 20e-9
         if measure.level_at(time, wave("valid"), read_at) < half:
@@ -235,7 +244,8 @@ def main():
 
     raw = read_raw(work / "conversion.raw")
     try:
-        report, vdiff, codes, invalid = figures(raw, vdd, vrefp, vrefn, schedule, first_level)
+        report, vdiff, codes, invalid = figures(raw, vdd, vrefp, vrefn, schedule, first_level,
+                                                plate_probes(Path(args.netlist).read_text()))
     except measure.MeasureError as error:
         sys.exit(f"conversion: {error}")
 

@@ -210,3 +210,18 @@ Top-plate load of the sheets
 Lost via cuts
    Contacts centred off the 5 nm grid came out 0.275 um wide, so Magic wrote no cut into the GDS
    and LVS found sources open in one bank. Contact centres now snap to the grid.
+
+Settling of the bottom plates on the extracted array
+   With the layout key in signoff/ottsar.toml the conversion bench at tt gave dc_error_lsb 2.54 and
+   fs_range_vpp 2.989, against 0.45 and 3.004 on the schematic (``signoff sim signoff/ottsar.toml
+   conversion --corner tt``, extracted array, figures recomputed from its raw file because the bench
+   still probed the schematic's bottom-plate node). The residue at each latch edge was still moving
+   by several mV, where on the schematic it had settled to 1 uV. The dac_driver_step bench on the
+   extracted array gave settle8_ns 6.28 and settle0_ns 5.39, against 2.44 and 0.26 on the schematic.
+   Each group's bottom plate runs on a metal2 track along every row of its half and through a band,
+   so the extraction gives 78 fF of wiring on the one-unit group (whose capacitor is 2.65 fF) and
+   828 fF on the 256-unit group. The 0.42 um switches of the small groups and the 100 ohm reference
+   then settle within several ns rather than a fraction. The bottom-plate routing must be shortened
+   to the rows that hold each group, or the small groups' switches sized for their wiring, before the
+   converter is signed off on the drawn array. Until then signoff/ottsar.toml simulates the schematic
+   array, and the linearity rows use its weights.

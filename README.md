@@ -4,8 +4,8 @@ ottsar is a 10-bit, 5 MS/s differential SAR ADC for image-sensor column readout 
 1.8 V devices only. It converts a 3.0 Vpp differential input (each pin 0.15 V to 1.65 V about 0.9 V)
 against an outside reference of 0.75 V (VREFP 1.275 V, VREFN 0.525 V). Range scaling makes the wide
 input possible: each side samples its input on the MSB half (H) of a split-MSB MIM array while the
-other half (L) samples VCM, so the top plates move by half the input and every node of the DAC and the
-comparator stays between VREFN and VREFP. One LSB is 2.93 mV at the input and 1.465 mV at the
+other half (L) samples VCM, half the supply, so the top plates move by half the input and the DAC and
+the comparator work within about VREFN to VREFP. One LSB is 2.93 mV at the input and 1.465 mV at the
 comparator. A delay line paces the bit clock, and the controller chooses its delay code at power-up.
 
 ```
@@ -49,30 +49,51 @@ The conversion bench shows range scaling at work: at each sampling edge the H bo
 0.01 mV of vinp and the L bottom plate within 0.001 mV of vcm, and after drive the top-plate difference
 is -0.47 times the input, which is -1/2 less the top-plate parasitic.
 
+## Capacitor mismatch
+
+The DNL and INL figures rest on the cap_mim_m3_1 mismatch of the PDK's combined models
+($PDK_ROOT/sky130A/libs.tech/combined), which signoff simulates: 0.47 %·um over the root of the unit
+area. The linearity bench measures a unit spread of 0.31 % to 0.51 % over its 20 seeds, against 0.41 %
+expected for the 1.0 um unit, whose edge grows by 0.15 um in the model. The older model files under
+libs.tech/ngspice give 2.8 %·um. Scaling the measured weight errors of the same 20 seeds by 2.8/0.47 in
+the model core (`benches/linearity.py --parameters FILE --mismatch-scale 5.96`) gives DNL from 0.19 to
+0.86 LSB, above 0.5 LSB on 8 of the 20 draws, and INL from 0.27 to 0.56 LSB. That is an estimate from
+schematic weights, not a simulation with the older models. Under the older figure the array would need
+units of about 3.3 um.
+
 ## Use
 
 The project needs the `signoff` command of this machine, which runs every bench at the corners of the
 specification and holds each figure to its limit. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-It also needs ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog 13, Python 3
-with NumPy and pytest, and the sky130A PDK under `$PDK_ROOT`.
+It also needs ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog 13, Magic,
+Netgen and KLayout, Python 3 with NumPy and pytest, and the sky130A PDK under `$PDK_ROOT`.
 
 | command | what it does |
 |---|---|
-| `make` | builds the controller and converts the 16 DC levels at tt, then prints the codes |
+| `make` | builds the controller and the array layout, converts the 16 DC levels at tt, then prints the codes |
+| `make layout` | draws the DAC array in Magic into build/layout/dac_array.gds |
+| `make model` | compiles the model core with its linearity testbench |
 | `make test` | what CI runs: unit tests, the controller testbench, `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make sweep` | outside CI: the block benches at six crossings of process, supply, temperature and passives, and the delay search at the two ends of supply and temperature, written to sweep/blocks.md and sweep/conversions.md |
 
-`.ci/run` installs what is missing and calls `make test`.
+`.ci/run` installs what is missing and calls `make test`. `signoff run signoff/dac_array.toml` signs
+the drawn array off as an analog block: DRC, LVS and the largest bit-weight error of the extracted
+array. signoff/ottsar.toml still simulates the schematic array with estimated wire loads, because the
+converter does not yet convert right on the extracted array (doc/failures.rst, DAC array layout).
 
 ## Layout of the tree
 
 | folder | content |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level `ottsar.spice` (wiring and estimated wire loads) |
+| layout/ | the Magic script that draws the DAC array, and its make rules |
 | rtl/ | the controller `sar_ctrl.sv` and its co-simulation wrapper |
-| benches/ | ngspice decks, the conversion command bench, and the co-simulation include |
-| scripts/ | measurement code: raw-file reader, fit and edge figures, FFT and device stress |
-| tests/ | pytest tests of the measurement code, the controller testbench, cases/ for decks |
-| signoff/ | the locked limits, the configuration `ottsar.toml`, and `pending` |
-| doc/ | design review, design failures |
+| model/ | the real-number model around the unchanged controller (converter core so far) |
+| benches/ | ngspice decks, the conversion and linearity command benches, and the co-simulation include |
+| scripts/ | measurement code (raw-file reader, fit and edge figures, FFT, device stress, weights), deck generators, make sweep, the layout picture |
+| tests/ | pytest tests of the measurement code, the controller testbench, faults/ for the planted faults |
+| signoff/ | the locked limits, the configurations `ottsar.toml` and `dac_array.toml`, and `pending` |
+| sweep/ | the crossings configuration and the records that make sweep writes |
+| doc/ | design review, design failures, the layout picture |
