@@ -67,11 +67,12 @@ run or test that covers it now. A case whose covering run is not built yet says 
        (VDD - Vgs)/R falls by a quarter at 1.7 V and -20 C, T_bit grows by about 19 %, and the tenth
        decision then ends 2 ns before the next sample.
      - serious
-     - The delay line's current is the sum of a branch from vdd and a branch from vrefp, so C VDD/I
-       barely moves with supply. T_bit at a fixed code now moves by 6.4 % between those two
-       conditions (tt process, code 8).
+     - The delay line's current is the sum of a branch from vdd and a branch set by vrefp, so C VDD/I
+       barely moves with supply. T_bit at code 8 now moves by 1.1 % between those two conditions
+       (tt process).
      - benches/delay_line.sp at the supply and temperature extremes (schematic, runs listed in
-       doc/failures.rst); the cross-calibrated conversions of ``make sweep`` are not built yet
+       doc/failures.rst); sweep/conversions.md, where the searches at both ends chose code 8 and
+       the shortest end margin was 38.0 ns
    * - R2-2
      - A sampling bench that tracks for half a period with an empty array hides a slow,
        signal-dependent settling that 30 ns of tracking from the previous code's state would show.
@@ -140,7 +141,7 @@ run or test that covers it now. A case whose covering run is not built yet says 
      - minor
      - The sampling bench tracks for the shortest time that the cross-calibrated conversions of
        ``make sweep`` leave.
-     - sampling.sfdr_db; sweep/record.md
+     - sampling.sfdr_db; sweep/conversions.md (shortest end margin 38.0 ns)
    * - R3-7
      - The kit has two mismatch figures for cap_mim_m3_1, 0.47 %.um in the combined models that
        sign-off simulates and 2.8 %.um in the older ngspice model files.
