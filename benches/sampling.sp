@@ -17,13 +17,12 @@ rinp vinp_source vinp 100
 vinn_source vinn_source 0 sin({vcmi} {-amplitude} {fin} 0 0 {phase_deg})
 rinn vinn_source vinn 100
 
-* clk with 1 ns edges, and track_req as the controller gives it: 1 ns after the edge, 0.2 ns edges
+* clk with 1 ns edges
 vclk clk_source 0 pulse(0 {vdd} {first_edge} 1n 1n {period/2-1n} {period})
 rclk clk_source clk 100
-vtrack_req track_req 0 pulse(0 {vdd} {first_edge-29n} 0.2n 0.2n 30.3n {period})
 vckb ckb 0 0
 
-* previous code on the array, as the controller leaves it
+* controller outputs: each sample's ideal code on up and dn, and track_req, with 0.2 ns edges
 .include $ROOT/benches/sampling_codes.inc
 
 * blocks
@@ -69,7 +68,9 @@ cw_drive drive 0 15f
 
 .options reltol=1e-4
 .save v(vdd) v(vrefp_source) v(vrefn_source) v(top_p) v(top_n) v(clk) v(track_req) v(track_top) v(track) v(drive) v(vinp) v(vinn) v(vcm)
-+ v(gate_p) v(gate_n) v(gate_l) v(gate_cm) v(vrefp) v(vrefn) v(up8) i(vdd) i(vrefp_source) i(vrefn_source)
++ v(gate_p) v(gate_n) v(gate_l) v(gate_cm) v(vrefp) v(vrefn) i(vdd) i(vrefp_source) i(vrefn_source)
++ v(up8) v(up7) v(up6) v(up5) v(up4) v(up3) v(up2) v(up1) v(up0)
++ v(dn8) v(dn7) v(dn6) v(dn5) v(dn4) v(dn3) v(dn2) v(dn1) v(dn0)
 + v(xboot_p.track_b) v(xboot_p.track_d) v(xboot_p.track_d1) v(xboot_p.track_d2) v(xboot_p.reset_gate) v(xboot_p.enable_mid)
 + v(xboot_p.pull_enable) v(xboot_p.boost_top) v(xboot_p.boost_bottom) v(xboot_p.pass_gate) v(xboot_p.cascode_mid) v(xboot_p.cascode_low)
 + v(xboot_n.track_b) v(xboot_n.track_d) v(xboot_n.track_d1) v(xboot_n.track_d2) v(xboot_n.reset_gate) v(xboot_n.enable_mid)

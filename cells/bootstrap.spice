@@ -55,10 +55,31 @@ xinput vin gate boost_bottom vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2
 * Vt. xpass stays on while the gate falls, and the whole boost capacitor comes down with it.
 * Both cascodes sit in their own p-wells in deep n-well, with the body on the source, because cascode_mid
 * follows the gate up to about 3 V while tracking.
-* the p-well to deep n-well diodes (pw2dn) are left out, because ngspice stops on the kit's model in transient
 xcascode_top gate boost_top cascode_mid cascode_mid sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xcascode_low cascode_mid vdd cascode_low cascode_low sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * 4 um sets the fall of the gate to about 0.5 ns
 xpull_down cascode_low pull_enable vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode_low floats while tracking, and the deep n-well on boost_top lifts it through the p-well junction.
+* 34 fF keeps it near 1.55 V at 1.9 V, where it reached 1.97 V and overstressed xpull_down.
+xlow_cap cascode_low vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* well junctions
+* The deep n-well is tied to boost_top, which stays above both p-wells. On vdd it would be
+* forward-biased by about 1 V while cascode_mid follows the gate up.
+* areas estimated for two p-wells of about 6 x 5 um side by side in one deep n-well of about 17.5 x 8 um
+* The kit's pw2dn and ps2dn subcircuits are copied below without rs. ngspice reads their area in um2 but
+* rs per m2, so rs comes out near 30 pohm and every transient stops with a time step too small, even
+* for one reverse-biased junction. The other parameters, and their corner switches, are the kit's.
+dwell_top cascode_mid boost_top pw2dn_junction area=30 pj=22
+dwell_low cascode_low boost_top pw2dn_junction area=30 pj=22
+ddeep_nwell vss boost_top ps2dn_junction area=140 pj=51
+.model pw2dn_junction d level=3 tlevc=1 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348 cta=0.0016157 ctp=0.0008
++ tpb=0.0025003 tphp=0.001675 js=1.4693e-017 jsw=7.41e-018 n=1.0791 ik={2.08e-009/1e-12}
++ bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 eg=1.17 xti=3.0 tref=30
+.model ps2dn_junction d level=3 tlevc=1 cj={sw_dnw_sub_cj*1e-12} mj=0.49 pb=0.5348
++ cjsw={8.1664e-010*1e-6*sw_func_dnw_sub_cj} mjsw=0.20024 php=0.5348 cta=0.0016157 ctp=0.0008
++ tpb=0.0025003 tphp=0.001675 js=6.1049e-017 jsw=8.1115e-016 n=1.0791 ik={2.08e-009/1e-12}
++ bv={16.95/(1+0.2*(sw_func_dnw_sub_cj-1))} ibv=0.00106 eg=1.17 xti=1.0 tref=30
 
 .ends bootstrap

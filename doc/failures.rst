@@ -108,11 +108,42 @@ SFDR of the held samples
       reset gate and both cascodes in their own p-wells, ``reltol=1e-4``: 60.35 dB
       (``signoff sim`` of the sampling bench at tt).
 
-   In the last run the third harmonic sets the figure (-60.3 dBc, fifth -67.3 dBc) and moves with the
-   read point (-63.7 dBc at 1.5 ns after drive). The cause is not settled. One candidate is the
-   voltage-dependent input capacitance of the comparator (about 47 fF a side) on the top plates,
-   which compresses the held difference but returns its charge as the conversion brings the top
-   plates back to vcm. The row stays unmet in signoff/pending.
+   4. Residue at each sample's own code, read 1 ns before track_req and reconstructed as the DAC
+      level less the residue over the array gain, with 22 ns of tracking: 104.75 dB at tt,
+      104.51 dB at ss_cold and 102.00 dB at ff_hot, where the first state gives 61.30, 69.38 and
+      58.98 dB (``signoff sim`` of the sampling bench at each corner). Read the same way, the tt run
+      of the old bench (30 ns of tracking, no well junctions) gave 106.2 dB against 59.85 dB.
+   5. The same with 36 ns of tracking, the shortest that the conversions leave (sweep/conversions.md):
+      106.40 dB at tt, 102.62 dB at ss_cold, 104.28 dB at ff_hot and 100.15 dB at ff 1.9 V -20 C
+      (``signoff sim`` of the sampling bench, ``--corner ff_hot --at temp=-20`` for the last).
+
+   The first state compresses because each top plate then sits about 0.35 V from vcm, where the
+   comparator's input pair and the junctions of the top-plate switches are nonlinear capacitors.
+   With the comparator removed and the junction areas of xshort, xtop_p and xtop_n set to zero, the
+   first-state third harmonic falls from -61.3 dBc to -100.0 dBc, while the reconstructed samples
+   stay at 105.5 dB (plain ngspice run of the tt sampling deck with those two edits). That charge
+   returns as the conversion brings the plates back near vcm, so the bench judges the reconstructed
+   samples and prints the first state as sfdr_first_state_db.
+
+Bootstrap well junctions
+   The pull-down cascodes sit in p-wells in deep n-well, whose junctions were left out of the
+   netlist. The deep n-well is now tied to boost_top.
+
+   1. The kit's pw2dn and ps2dn subcircuits: the tt sampling run did not finish in its 60 minutes
+      (48 CPU-minutes, ``signoff sim`` of the sampling bench at tt). With only the junction on
+      cascode_low, a cut-down deck stopped with a time step too small 1.3 ns after track rose, with
+      every junction reverse-biased. One reverse-biased pw2dn or ps2dn through 10 kohm stops a plain
+      ngspice transient in the same way and runs without rs. ngspice reads the area in um2 but
+      divides rs = 900e-12 by the same number, so the series resistance is about 30 pohm. The cell
+      therefore holds copies of both models without rs, with the kit's other parameters and corner
+      switches. They match the kit's capacitance (38.98 fF and 31.07 fF at 1 V reverse for 100 um2
+      and 40 um) and forward current (2.445 uA at 0.6 V).
+   2. With those copies, at 1.9 V the junction lifted the floating cascode_low to 1.97 V while
+      tracking, across xpull_down (single-bootstrap ngspice deck, tt models). A 4 x 4 um MIM from
+      cascode_low to vss holds it at 1.55 V.
+   3. With that MIM, well_forward_v is -0.381 V at tt, -0.456 V at ss_cold and +0.016 V at ff_hot
+      (during start-up, before the first clk edge) with 36 ns of tracking, and +0.024 V at ff 1.7 V
+      85 C with 22 ns (``signoff sim`` of the sampling bench, ``--at vdd=1.7`` for the last).
 
 Bootstrap device stress
    The first cell reached 2.01 V at ff_hot (Vgd of the bottom-plate reset as the plate dipped to
@@ -126,12 +157,19 @@ Bootstrap device stress
    The kit's p-well to deep n-well diode was left out of the netlist, because alone it stopped ngspice
    with a time step too small.
 
+   With the deep n-well on boost_top and the cascode_low MIM, stress_v is 1.851 V at tt, 1.757 V at
+   ss_cold, 1.948 V at ff_hot (Vgd of xbottom_reset) and 1.949 V at ff 1.9 V -20 C (Vgs of xinv1_n
+   in the track_top bootstrap) with 36 ns of tracking, and 1.749 V at ff 1.7 V 85 C with 22 ns
+   (``signoff sim`` of the sampling bench at each corner, ``--corner ff_hot --at temp=-20`` and
+   ``--at vdd=1.7``). The margin at ff_hot is 2 mV.
+
 vcm disturbance
    With a 20 kohm a side divider and 10 pF, vcm swung from 0.50 to 0.84 V in the sampling run, because
    the two vcm bootstraps drew about 1.8 pC a period through a bottom-plate hold that overlapped the
    input device. With the crowbar path cut to about 0.1 pC and a divider of about 5.6 kohm a side with
    10 pF of MIM and 40 pF of gate capacitance, vcm moves by 28.8 mV in the sampling run at tt and by
-   2.1 mV between sampling instants. The divider now takes about 67 uA from the reference.
+   2.1 mV between sampling instants. That divider took about 67 uA from the reference and has since
+   moved to vdd (Reference current of the bias).
 
 DAC driver
 ----------

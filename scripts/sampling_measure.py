@@ -1,4 +1,4 @@
-"""Figures of the sampling bench: SFDR of the held samples and the largest bootstrap device voltage."""
+"""Figures of the sampling bench: SFDR of the held samples, bootstrap device voltages and well bias."""
 
 import argparse
 import os
@@ -11,12 +11,18 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from scripts import sampling_stimulus as stimulus  # noqa: E402
 from scripts.adc_measure import MeasureError, crossings  # noqa: E402
 from scripts.spice_raw import RawError, read_raw, signal  # noqa: E402
 
-SAMPLES = 64
-PERIOD = 200e-9
+SAMPLES = stimulus.SAMPLES
+PERIOD = stimulus.PERIOD
+BITS = 9
 READ_DELAY = 2.5e-9
+# the final code is read this long before track_req, after the plates have settled at it
+FINAL_READ_LEAD = 1.0e-9
+# a residue past this many LSB means the codes do not belong to the samples
+MAX_RESIDUE_LSB = 16
 BOOTSTRAP_CELL = ROOT / "cells" / "bootstrap.spice"
 DECK = ROOT / "benches" / "sampling.sp"
 GROUNDS = {"0", "vss", "gnd"}
@@ -31,6 +37,76 @@ def held_samples(time, value, drive, threshold, delay=READ_DELAY, count=SAMPLES)
     if when[-1] > time[-1]:
         raise MeasureError("the run ends before the last sample is read")
     return np.interp(when, time, value)
+
+
+def final_read_times(time, drive, track_req, threshold, lead=FINAL_READ_LEAD, count=SAMPLES):
+    """A fixed lead before the first track_req rise after each of the last count drive edges."""
+    drive_edges = crossings(time, drive, threshold, "rise")
+    requests = crossings(time, track_req, threshold, "rise")
+    if drive_edges.size < count:
+        raise MeasureError(f"{drive_edges.size} drive edges, {count} needed")
+    when = []
+    for edge in drive_edges[-count:]:
+        later = requests[requests > edge]
+        if later.size == 0:
+            raise MeasureError(f"no track_req after the drive edge at {edge * 1e9:.1f} ns")
+        if later[0] - lead <= edge + stimulus.CODE_DELAY:
+            raise MeasureError(f"track_req at {later[0] * 1e9:.1f} ns comes before the code has settled")
+        when.append(later[0] - lead)
+    return np.array(when)
+
+
+def array_levels(time, ups, downs, when, threshold):
+    """DAC level in LSB set by up and dn at each instant; ups and downs run from bit 8 down to bit 0."""
+    if len(ups) != BITS or len(downs) != BITS:
+        raise MeasureError(f"{BITS} up and {BITS} dn waveforms are needed")
+    levels = np.zeros(len(when))
+    for bit, (up, down) in zip(range(BITS - 1, -1, -1), zip(ups, downs)):
+        up_on = np.interp(when, time, up) > threshold
+        down_on = np.interp(when, time, down) > threshold
+        if np.any(up_on == down_on):
+            index = int(np.argmax(up_on == down_on))
+            raise MeasureError(f"bit {bit} is neither up nor dn alone at sample {index}")
+        levels += np.where(up_on, 2**bit, -(2**bit))
+    return levels
+
+
+def array_gain(levels, first_state, final_state):
+    """Residue per LSB of DAC level, from the step of each sample between its first state and its code."""
+    levels = np.asarray(levels, dtype=float)
+    step = np.asarray(final_state, dtype=float) - np.asarray(first_state, dtype=float)
+    if levels.size < 3 or levels.size != step.size:
+        raise MeasureError("the gain fit needs three samples at least, each with a level")
+    if np.ptp(levels) == 0:
+        raise MeasureError("every sample has the same level")
+    slope, _ = np.polyfit(levels, step, 1)
+    if not slope > 0:
+        raise MeasureError(f"the residue falls as the DAC level rises (slope {slope:.3g} V/LSB)")
+    return float(slope)
+
+
+def reconstruct(levels, residues, gain, limit=MAX_RESIDUE_LSB):
+    """Held samples in LSB: the DAC level of each code less its residue over the array gain."""
+    levels = np.asarray(levels, dtype=float)
+    residues = np.asarray(residues, dtype=float)
+    if levels.size != residues.size or not gain > 0:
+        raise MeasureError("each level needs a residue, and the gain must be positive")
+    offsets = residues / gain
+    worst = float(np.max(np.abs(offsets)))
+    if worst > limit:
+        raise MeasureError(f"a residue of {worst:.1f} LSB: the codes do not belong to the samples")
+    return levels - offsets
+
+
+def check_levels(levels, codes):
+    expected = np.array([stimulus.dac_level(code) for code in codes], dtype=float)
+    if expected.size != len(levels):
+        raise MeasureError(f"{len(levels)} levels read for {expected.size} codes")
+    wrong = np.nonzero(np.asarray(levels) != expected)[0]
+    if wrong.size:
+        raise MeasureError(
+            f"{wrong.size} codes on the array differ from the stimulus, first at sample {wrong[0]};"
+            " regenerate benches/sampling_codes.inc")
 
 
 def spectrum(samples):
@@ -85,6 +161,44 @@ def mosfets(netlist, cell):
     return ports, devices
 
 
+def well_junctions(netlist, cell):
+    """(name, anode, cathode) of each well diode in a subcircuit."""
+    junctions = []
+    inside = False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+            continue
+        if inside and head == ".ends":
+            break
+        if inside and len(words) > 3 and (head.startswith("d") or "parasitic__diode" in words[3]):
+            junctions.append((words[0], words[1], words[2]))
+    if not junctions:
+        raise MeasureError(f"subcircuit {cell} has no well junction")
+    return junctions
+
+
+def well_forward_bias(waves, junctions):
+    """Largest anode-to-cathode voltage of any junction over time, with the junction."""
+    worst = (-np.inf, None)
+    for name, anode, cathode in junctions:
+        try:
+            value = float(np.max(np.asarray(waves[anode]) - np.asarray(waves[cathode])))
+        except KeyError as error:
+            raise MeasureError(f"node {error.args[0]} of {name} has no waveform") from error
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} has a non-finite voltage")
+        if value > worst[0]:
+            worst = (value, name)
+    if worst[1] is None:
+        raise MeasureError("no junction to judge")
+    return worst
+
+
 def instances(deck, cell):
     """Instance name and its nets, for each instance of cell in a deck."""
     found = {}
@@ -123,11 +237,14 @@ def device_stress(waves, devices):
 
 
 def bootstrap_waves(data, deck_text, cell_text):
+    """Waveforms of every bootstrap terminal, with the devices and junctions on the deck's nets."""
     ports, devices = mosfets(cell_text, "bootstrap")
+    junctions = well_junctions(cell_text, "bootstrap")
     time = signal(data, "time")
     zero = np.zeros_like(time)
     waves = {}
     flat = []
+    flat_junctions = []
     for instance, nets in instances(deck_text, "bootstrap").items():
         if len(nets) != len(ports):
             raise MeasureError(f"{instance} has {len(nets)} nets for {len(ports)} ports")
@@ -139,14 +256,14 @@ def bootstrap_waves(data, deck_text, cell_text):
                 return outer
             return f"{instance}.{node}"
 
-        for name, *terminals in devices:
-            full = [net(node) for node in terminals]
-            for node in full:
-                if node in waves:
-                    continue
-                waves[node] = zero if node.lower() in GROUNDS else signal(data, f"v({node})")
-            flat.append((f"{instance}.{name}", *full))
-    return waves, flat
+        for group, found in ((devices, flat), (junctions, flat_junctions)):
+            for name, *terminals in group:
+                full = [net(node) for node in terminals]
+                for node in full:
+                    if node not in waves:
+                        waves[node] = zero if node.lower() in GROUNDS else signal(data, f"v({node})")
+                found.append((f"{instance}.{name}", *full))
+    return waves, flat, flat_junctions
 
 
 def average(time, value):
@@ -167,11 +284,27 @@ def main(argv=None):
         time = signal(data, "time")
         vdd = float(np.median(signal(data, "v(vdd)")))
         difference = signal(data, "v(top_p)") - signal(data, "v(top_n)")
-        samples = held_samples(time, difference, signal(data, "v(drive)"), vdd / 2)
-        sfdr = sfdr_db(samples)
+        drive = signal(data, "v(drive)")
 
-        waves, devices = bootstrap_waves(data, DECK.read_text(), BOOTSTRAP_CELL.read_text())
+        # first state, up = dn = 0
+        first_state = held_samples(time, difference, drive, vdd / 2)
+        sfdr_first_state = sfdr_db(first_state)
+
+        # each sample's own code, near balance
+        when = final_read_times(time, drive, signal(data, "v(track_req)"), vdd / 2)
+        bits = range(BITS - 1, -1, -1)
+        ups = [signal(data, f"v(up{bit})") for bit in bits]
+        downs = [signal(data, f"v(dn{bit})") for bit in bits]
+        levels = array_levels(time, ups, downs, when, vdd / 2)
+        check_levels(levels, stimulus.sample_codes()[-SAMPLES:])
+        residues = np.interp(when, time, difference)
+        gain = array_gain(levels, first_state, residues)
+        held = reconstruct(levels, residues, gain)
+        sfdr = sfdr_db(held)
+
+        waves, devices, junctions = bootstrap_waves(data, DECK.read_text(), BOOTSTRAP_CELL.read_text())
         stress, device, pair = device_stress(waves, devices)
+        forward, junction = well_forward_bias(waves, junctions)
 
         window = time >= time[-1] - SAMPLES * PERIOD
         blocks = average(time[window], -signal(data, "i(vdd)")[window] * vdd)
@@ -184,10 +317,16 @@ def main(argv=None):
         print(f"sampling: {error}", file=sys.stderr)
         return 1
 
-    print(f"# held samples from {samples.min():.4f} V to {samples.max():.4f} V")
+    offsets = levels - held
+    print(f"# held samples from {held.min():.2f} to {held.max():.2f} LSB about mid-scale")
+    print(f"# residues from {offsets.min():.2f} to {offsets.max():.2f} LSB, array gain {gain * 1e3:.4f} mV/LSB")
+    print(f"# first-state difference from {first_state.min():.4f} V to {first_state.max():.4f} V")
     print(f"# largest device voltage on {device}, {pair}")
+    print(f"# largest well forward bias on {junction}")
     print(f"sfdr_db = {sfdr:.2f}")
+    print(f"sfdr_first_state_db = {sfdr_first_state:.2f}")
     print(f"stress_v = {stress:.3f}")
+    print(f"well_forward_v = {forward:.3f}")
     print(f"blocks_power_uw = {blocks * 1e6:.1f}")
     print(f"reference_power_uw = {reference * 1e6:.1f}")
     return 0
