@@ -136,26 +136,32 @@ def sfdr_db(samples, tone_bin=None):
     return float(10 * np.log10(power[tone_bin] / spur))
 
 
-def mosfets(netlist, cell):
-    """(name, drain, gate, source, bulk) of each MOSFET in a subcircuit."""
-    devices = []
-    inside = False
+def subcircuit(netlist, cell):
+    """Ports of a subcircuit and the words of each element line inside it."""
     ports = None
+    elements = []
     for line in netlist.splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()
         if head == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside = True
             ports = words[2:]
             continue
-        if inside and head == ".ends":
+        if ports is not None and head == ".ends":
             break
-        if inside and head.startswith("x") and len(words) > 5 and re.search(r"[np]fet", words[5]):
-            devices.append((words[0], *words[1:5]))
+        if ports is not None:
+            elements.append(words)
     if ports is None:
         raise MeasureError(f"subcircuit {cell} is missing")
+    return ports, elements
+
+
+def mosfets(netlist, cell):
+    """(name, drain, gate, source, bulk) of each MOSFET in a subcircuit."""
+    ports, elements = subcircuit(netlist, cell)
+    devices = [(words[0], *words[1:5]) for words in elements
+               if words[0].lower().startswith("x") and len(words) > 5 and re.search(r"[np]fet", words[5])]
     if not devices:
         raise MeasureError(f"subcircuit {cell} has no MOSFET")
     return ports, devices
@@ -163,20 +169,9 @@ def mosfets(netlist, cell):
 
 def well_junctions(netlist, cell):
     """(name, anode, cathode) of each well diode in a subcircuit."""
-    junctions = []
-    inside = False
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside = True
-            continue
-        if inside and head == ".ends":
-            break
-        if inside and len(words) > 3 and (head.startswith("d") or "parasitic__diode" in words[3]):
-            junctions.append((words[0], words[1], words[2]))
+    _, elements = subcircuit(netlist, cell)
+    junctions = [(words[0], words[1], words[2]) for words in elements
+                 if len(words) > 3 and (words[0].lower().startswith("d") or "parasitic__diode" in words[3])]
     if not junctions:
         raise MeasureError(f"subcircuit {cell} has no well junction")
     return junctions
