@@ -27,27 +27,62 @@ comparator. A delay line paces the bit clock, and the controller chooses its del
 
 ## Results
 
-The figures below come from a sign-off run of the whole configuration, `signoff run
-signoff/ottsar.toml`, and the T_bit figures from `signoff sim` runs of its delay_line bench. All are
-schematic runs with estimated wire loads and nominal devices (no layout is extracted yet). Rows marked unmet stand in `signoff/pending` with their reasons.
+Unless a row says otherwise, the figures come from the sign-off run of `.ci/run` on a clean clone
+(`signoff run signoff/ottsar.toml` in `make test`, commit 6a17d9c, 2026-12-20). They are schematic runs: the converter's
+benches simulate the schematic DAC array with estimated wire loads, because the drawn array does not
+yet settle fast enough (see below). Rows marked unmet stand in `signoff/pending` with their reasons.
 
 | figure | tt | ss_cold | ff_hot | limit | state |
 |---|---|---|---|---|---|
-| DC error after offset and gain fit, 16 levels (LSB) | 0.42 | 0.49 | 0.42 | 1 at tt, 2 | met |
+| DC error after offset and gain fit, 16 levels (LSB) | 0.45 | 0.45 | 0.45 | 1 at tt, 2 | met |
+| full scale at the pins from the fitted gain (Vpp) | 3.004 | 3.004 | 3.004 | at least 3.0 | met |
 | conversions from reset until the search ends | 9 | 9 | 9 | 12 | met |
-| last decision to next sample (ns) | 35.2 | 34.4 | 34.8 | at least 10 | met |
-| power from supply and reference (mW) | 0.364 | 0.298 | 0.463 | 0.6 at tt | met |
+| delay code chosen by the search | 9 | 6 | 10 | | |
+| last decision to next sample (ns) | 37.5 | 37.0 | 37.1 | at least 10 | met |
+| power from supply and reference (mW) | 0.406 | 0.317 | 0.526 | 0.6 at tt | met |
 | top-plate difference over input after sampling | -0.473 | -0.479 | -0.465 | about -0.5 | range scaling |
-| SFDR of the sampling network, 3.0 Vpp at 31/64 fs (dB) | 60.35 | 69.04 | 57.95 | at least 66 | unmet |
-| largest bootstrap device voltage (V) | 1.865 | 1.769 | 1.958 | 1.95 | unmet at ff_hot |
-| comparator noise at its input, .noise estimate (mV rms) | 0.31 | 0.24 | 0.40 | 0.5 | met |
+| SFDR of the held samples, 3.0 Vpp at 31/64 fs, 36 ns of tracking (dB) | 106.4 | 102.6 | 104.3 | at least 66 | met |
+| largest bootstrap device voltage (V) | 1.851 | 1.757 | 1.948 | 1.95 | met |
+| largest forward bias of a bootstrap well junction (V) | -0.381 | -0.456 | 0.016 | 0.3 | met |
+| comparator noise at its input, .noise estimate (mV rms) | 0.30 | 0.24 | 0.39 | 0.5 | met |
 | comparator recovery from a 0.375 V step (ns) | 2.35 | 2.88 | 1.89 | 3 | met |
-| T_bit at code 0 / code 15 (ns) | 9.8 / 21.8 | 11.6 / 23.5 | 8.9 / 21.4 | at most 13 / at least 19 | met |
-| linearity, SNDR, model agreement, logic, flow | | | | | not built |
+| comparator recovery at ss_cold and 85 C (ns) | | 3.12 | | 3 | unmet |
+| T_bit at code 0 / code 15 (ns) | 9.25 / 20.55 | 11.48 / 23.16 | 8.28 / 20.01 | at most 13 / at least 19 | met |
+| DAC driver break-before-make gap / overlap at the end of a trial (ns) | 0.088 / 0 | 0.114 / 0 | 0.070 / 0 | at least 0 / 0 | met |
+| largest DNL / INL over 20 mismatch seeds, model core on schematic weights (LSB) | 0.145 / 0.095 | | | 0.5 / 1 | met |
+| SNDR, model agreement, logic bench, flow | | | | | not built |
+
+The first-state reading of the sampling network, taken 2.5 ns after drive with the array at its first
+test state, gives 61.3, 69.7 and 59.0 dB. It is printed as a diagnostic (sfdr_first_state_db), because
+the conversion decides near balance, where the nonlinear charge of the comparator's input pair and the
+top-plate switch junctions has returned (doc/failures.rst, SFDR of the held samples).
+
+On the drawn array's own extracted weights the linearity bench gave DNL 0.11 to 0.30 LSB and INL 0.12
+to 0.24 LSB over the same 20 seeds (`signoff sim` of the linearity bench with the array's layout
+key, tt).
+
+CI on 8 cores took 31 minutes of wall time and 171 CPU-minutes for `.ci/run` on a clean clone with an
+empty HOME (the conversion bench about 30 CPU-minutes a corner, the sampling bench about 16).
+
+The drawn array is signed off on its own by `signoff run signoff/dac_array.toml`: DRC clean in the
+KLayout deck and in Magic's full rules, LVS matched, and a largest systematic bit-weight error of
+0.031 to 0.050 LSB over the three corners (extracted, capacitance only; limit 0.06). Its area is 65,426 um2. With the
+converter on the extracted array, the conversion bench at tt gave 2.54 LSB of DC error and a full
+scale of 2.989 Vpp, because each group's bottom-plate track carries far more wiring than its
+capacitor (78 fF on the one-unit group), and the small switches then settle in several ns.
 
 The conversion bench shows range scaling at work: at each sampling edge the H bottom plate sits within
 0.01 mV of vinp and the L bottom plate within 0.001 mV of vcm, and after drive the top-plate difference
-is -0.47 times the input, which is -1/2 less the top-plate parasitic.
+is about -0.47 times the input, which is -1/2 less the top-plate parasitic. The full scale is read from
+the fitted gain of integer codes, so it resolves about 0.15 % (an ideal quantiser gives 3.0039 Vpp on
+the 16 levels).
+
+`make sweep` ran outside CI. At the six crossings of sweep/blocks.md every block bench met its rows
+except comparator recovery, which took 3.12 ns at ss 1.7 V 85 C and 3.22 ns at ff 1.9 V 85 C with
+the passives high (row comparator_recovery_hot, unmet). The sampling bench was not run at the
+crossings there. The delay searches at tt 1.9 V 85 C and tt 1.7 V -20 C both chose code 8, so each
+end converts with the other's code, with 38.0 ns from the last decision to the next sample
+(sweep/conversions.md). The sampling bench tracks for 36 ns accordingly.
 
 ## Capacitor mismatch
 
