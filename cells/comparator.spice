@@ -12,10 +12,10 @@ xm_in_n amp_p inn amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=
 * 16k loads give a gain of 7 to 8 at 30 uA a side
 xr_load_p vdd amp_p vss sky130_fd_pr__res_high_po w=0.35 l=16.2
 xr_load_n vdd amp_n vss sky130_fd_pr__res_high_po w=0.35 l=16.2
-* about 7 fF across the outputs limits the noise bandwidth, sized against recovery
+* about 6 fF across the outputs limits the noise bandwidth, sized against recovery at 85 C with high passives
 * two halves in opposite sense keep the bottom-plate parasitic equal on both outputs
-xc_band_p amp_p amp_n sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
-xc_band_n amp_n amp_p sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+xc_band_p amp_p amp_n sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
+xc_band_n amp_n amp_p sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
 
 * strongarm latch, small devices since the preamp gain divides its offset and noise
 xm_latch_tail latch_tail ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -22,6 +22,15 @@ Recovery against noise bandwidth
    ff_hot, within the 0.5 mV limit but above the 0.25 mV budget. A PMOS diode clamp across the
    preamplifier outputs made recovery worse (3.59 ns at ss_cold) and was removed.
 
+Recovery at 85 C with high passives
+   make sweep found recovery at 3.12 ns at ss 1.7 V 85 C and 3.22 ns at ff 1.9 V 85 C, both with
+   the passives high (sweep/blocks.md), against 3 ns, since the load resistors and the band
+   capacitor are largest there. The band capacitor went from two 1.2 um to two 1.05 um MIMs (7.3 to
+   5.8 fF). Recovery is now 2.73 and 2.81 ns at those crossings, 2.53 ns at ss_cold and 2.07 ns at
+   tt, and noise grew to 0.32, 0.26 and 0.42 mV at tt, ss_cold and ff_hot (``signoff sim`` of the
+   comparator bench at each corner, and of sweep/crossings.toml at the two crossings). The row
+   comparator_recovery_hot keeps the first crossing, as ss_cold at 85 C.
+
 Delay line and bias
 -------------------
 

@@ -79,7 +79,8 @@ the 16 levels).
 
 `make sweep` ran outside CI. At the six crossings of sweep/blocks.md every block bench met its rows
 except comparator recovery, which took 3.12 ns at ss 1.7 V 85 C and 3.22 ns at ff 1.9 V 85 C with
-the passives high (row comparator_recovery_hot, unmet). The sampling bench was not run at the
+the passives high. A smaller band capacitor brought them to 2.73 and 2.81 ns (`signoff sim` of the
+comparator bench on sweep/crossings.toml), and the row comparator_recovery_hot keeps the first case. The sampling bench was not run at the
 crossings there. The delay searches at tt 1.9 V 85 C and tt 1.7 V -20 C both chose code 8, so each
 end converts with the other's code, with 38.0 ns from the last decision to the next sample
 (sweep/conversions.md). The sampling bench tracks for 36 ns accordingly.
