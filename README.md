@@ -28,7 +28,7 @@ comparator. A delay line paces the bit clock, and the controller chooses its del
 ## Results
 
 Unless a row says otherwise, the figures come from the sign-off run of `.ci/run` on a clean clone
-(`signoff run signoff/ottsar.toml` in `make test`, commit 6a17d9c, 2026-12-20). They are schematic runs: the converter's
+(`signoff run signoff/ottsar.toml` in `make test`, commit 941b8a6, 2026-12-20). They are schematic runs: the converter's
 benches simulate the schematic DAC array with estimated wire loads, because the drawn array does not
 yet settle fast enough (see below). Rows marked unmet stand in `signoff/pending` with their reasons.
 
@@ -41,19 +41,19 @@ yet settle fast enough (see below). Rows marked unmet stand in `signoff/pending`
 | last decision to next sample (ns) | 37.5 | 37.0 | 37.1 | at least 10 | met |
 | power from supply and reference (mW) | 0.406 | 0.317 | 0.526 | 0.6 at tt | met |
 | top-plate difference over input after sampling | -0.473 | -0.479 | -0.465 | about -0.5 | range scaling |
-| SFDR of the held samples, 3.0 Vpp at 31/64 fs, 36 ns of tracking (dB) | 106.4 | 102.6 | 104.3 | at least 66 | met |
-| largest bootstrap device voltage (V) | 1.851 | 1.757 | 1.948 | 1.95 | met |
+| SFDR of the held samples, 3.0 Vpp at 31/64 fs, 36 ns of tracking (dB) | 106.2 | 105.0 | 104.2 | at least 66 | met |
+| largest bootstrap device voltage (V) | 1.852 | 1.757 | 1.949 | 1.95 | met |
 | largest forward bias of a bootstrap well junction (V) | -0.381 | -0.456 | 0.016 | 0.3 | met |
-| comparator noise at its input, .noise estimate (mV rms) | 0.30 | 0.24 | 0.39 | 0.5 | met |
-| comparator recovery from a 0.375 V step (ns) | 2.35 | 2.88 | 1.89 | 3 | met |
-| comparator recovery at ss_cold and 85 C (ns) | | 3.12 | | 3 | unmet |
+| comparator noise at its input, .noise estimate (mV rms) | 0.32 | 0.26 | 0.42 | 0.5 | met |
+| comparator recovery from a 0.375 V step (ns) | 2.07 | 2.53 | 1.68 | 3 | met |
+| comparator recovery at ss_cold and 85 C (ns) | | 2.73 | | 3 | met |
 | T_bit at code 0 / code 15 (ns) | 9.25 / 20.55 | 11.48 / 23.16 | 8.28 / 20.01 | at most 13 / at least 19 | met |
 | DAC driver break-before-make gap / overlap at the end of a trial (ns) | 0.088 / 0 | 0.114 / 0 | 0.070 / 0 | at least 0 / 0 | met |
 | largest DNL / INL over 20 mismatch seeds, model core on schematic weights (LSB) | 0.145 / 0.095 | | | 0.5 / 1 | met |
 | SNDR, model agreement, logic bench, flow | | | | | not built |
 
 The first-state reading of the sampling network, taken 2.5 ns after drive with the array at its first
-test state, gives 61.3, 69.7 and 59.0 dB. It is printed as a diagnostic (sfdr_first_state_db), because
+test state, gives 61.4, 69.6 and 59.1 dB. It is printed as a diagnostic (sfdr_first_state_db), because
 the conversion decides near balance, where the nonlinear charge of the comparator's input pair and the
 top-plate switch junctions has returned (doc/failures.rst, SFDR of the held samples).
 
@@ -61,7 +61,7 @@ On the drawn array's own extracted weights the linearity bench gave DNL 0.11 to 
 to 0.24 LSB over the same 20 seeds (`signoff sim` of the linearity bench with the array's layout
 key, tt).
 
-CI on 8 cores took 31 minutes of wall time and 171 CPU-minutes for `.ci/run` on a clean clone with an
+CI on 8 cores took 27 minutes of wall time and 142 CPU-minutes for `.ci/run` on a clean clone with an
 empty HOME (the conversion bench about 30 CPU-minutes a corner, the sampling bench about 16).
 
 The drawn array is signed off on its own by `signoff run signoff/dac_array.toml`: DRC clean in the
