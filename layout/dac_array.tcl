@@ -591,24 +591,14 @@ proc bank {side y0 direction stair_y} {
                     gate_riser $terminals
                     riser $x_riser $y_top $y(gate)
                 }
-                n {
-                    riser $x_source $y_source $y(vrefn)
+                n - p {
+                    riser $x_source $y_source $y(vref$kind)
                     if {$g eq "d"} {
                         gate_riser $terminals
-                        riser $x_riser $y_top $y(rn_dum)
-                        set dum_x(rn_dum) $x_riser
+                        riser $x_riser $y_top $y(r${kind}_dum)
+                        set dum_x(r${kind}_dum) $x_riser
                     } else {
-                        pin rn_$side$half$g metal1 $x_gate $y($kind)
-                    }
-                }
-                p {
-                    riser $x_source $y_source $y(vrefp)
-                    if {$g eq "d"} {
-                        gate_riser $terminals
-                        riser $x_riser $y_top $y(rp_dum)
-                        set dum_x(rp_dum) $x_riser
-                    } else {
-                        pin rp_$side$half$g metal1 $x_gate $y($kind)
+                        pin r${kind}_$side$half$g metal1 $x_gate $y($kind)
                     }
                 }
             }
