@@ -92,13 +92,13 @@ def forced_code_lines(code):
     return "\n".join(["* code pins driven from the bench"] + lines) + "\n", bus("search_code", 4)
 
 
-def write_deck(path, header, netlist, cosim, vcmi, vdd, schedule, stop, code=None):
+def write_deck(path, header, netlist, cosim, vcmi, vdd, schedule, stop, plates, code=None):
     first_level = SEARCH_CONVERSIONS + 1
     forced, controller_code = forced_code_lines(code)
     common = f"{bus('up', 9)} {bus('dn', 9)} ring_en track_req"
     ports = f"{common} {bus('code', 4)}"
     probes = ["clk", "ckb", "drive", "track_req", "cal_done", "valid", "vinp", "vinn",
-              "xdut.top_p", "xdut.top_n", "xdut.vcm", *plate_probes(Path(netlist).read_text())]
+              "xdut.top_p", "xdut.top_n", "xdut.vcm", *plates]
     probes += BITS + CODE_PINS
     saves = " ".join(f"v({name})" for name in probes)
     deck = f"""ottsar conversion bench
@@ -235,8 +235,9 @@ def main():
             sys.exit(f"conversion: {FORCE_CODE}={code!r} is not a code from 0 to 15")
         code = int(code)
         print(f"# delay code {code} driven from the bench", file=sys.stderr)
+    plates = plate_probes(Path(args.netlist).read_text())
     deck = work / "conversion.sp"
-    write_deck(deck, args.header, args.netlist, cosim, vcmi, vdd, schedule, stop, code)
+    write_deck(deck, args.header, args.netlist, cosim, vcmi, vdd, schedule, stop, plates, code)
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
     (work / "conversion.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or not (work / "conversion.raw").is_file():
@@ -244,8 +245,7 @@ def main():
 
     raw = read_raw(work / "conversion.raw")
     try:
-        report, vdiff, codes, invalid = figures(raw, vdd, vrefp, vrefn, schedule, first_level,
-                                                plate_probes(Path(args.netlist).read_text()))
+        report, vdiff, codes, invalid = figures(raw, vdd, vrefp, vrefn, schedule, first_level, plates)
     except measure.MeasureError as error:
         sys.exit(f"conversion: {error}")
 
