@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from scripts import adc_measure as measure  # noqa: E402
+from scripts import sampling_measure as held  # noqa: E402
 from scripts.spice_raw import read_raw, signal  # noqa: E402
 
 PERIOD = 200e-9
@@ -26,6 +27,8 @@ SEARCH_CONVERSIONS = 9
 LEVELS = 16
 SOURCE_OHMS = 100
 BITS = [f"data{k}" for k in range(9, -1, -1)]
+UPS = [f"up{k}" for k in range(8, -1, -1)]
+DOWNS = [f"dn{k}" for k in range(8, -1, -1)]
 CODE_PINS = [f"code{k}" for k in range(3, -1, -1)]
 # make sweep converts at one condition with the code that the search found at another
 FORCE_CODE = "OTTSAR_FORCE_CODE"
@@ -99,7 +102,7 @@ def write_deck(path, header, netlist, cosim, vcmi, vdd, schedule, stop, plates, 
     ports = f"{common} {bus('code', 4)}"
     probes = ["clk", "ckb", "drive", "track_req", "cal_done", "valid", "vinp", "vinn",
               "xdut.top_p", "xdut.top_n", "xdut.vcm", *plates]
-    probes += BITS + CODE_PINS
+    probes += BITS + CODE_PINS + UPS + DOWNS
     saves = " ".join(f"v({name})" for name in probes)
     deck = f"""ottsar conversion bench
 .include {header}
@@ -156,6 +159,9 @@ def figures(raw, vdd, vrefp, vrefn, schedule, first_level, plates=(HIGH_PLATE, L
 
     bits = [wave(name) for name in BITS]
     codes, scaling, invalid, high_error, low_error = [], [], [], [], []
+    first_state, final_state, final_at = [], [], []
+    requests = measure.crossings(time, wave("track_req"), half, "rise")
+    difference = wave("xdut.top_p") - wave("xdut.top_n")
     level_edges = edges[first_level - 1:first_level - 1 + LEVELS + 1]
     ckb_rises = measure.crossings(time, wave("ckb"), half, "rise")
     for index, (start, stop) in enumerate(zip(level_edges[:-1], level_edges[1:])):
@@ -168,13 +174,21 @@ def figures(raw, vdd, vrefp, vrefn, schedule, first_level, plates=(HIGH_PLATE, L
         if measure.level_at(time, wave("valid"), read_at) < half:
             invalid.append(index)
         codes.append(measure.read_code(time, bits, read_at, half))
-        first_decision = ckb_rises[ckb_rises > start]
-        if first_decision.size:
-            at = first_decision[0] - 0.5e-9
-            top = measure.level_at(time, wave("xdut.top_p"), at) - measure.level_at(
-                time, wave("xdut.top_n"), at)
-            scaling.append(top / schedule[first_level - 1 + index][1]
-                           if abs(schedule[first_level - 1 + index][1]) > 0.1 else np.nan)
+
+        # the held level: the residue at the final code less the first decision's, as the
+        # sampling bench reads it
+        first_decision = ckb_rises[(ckb_rises > start) & (ckb_rises < stop)]
+        if first_decision.size == 0:
+            raise measure.MeasureError(f"no decision in the conversion at {start * 1e9:.1f} ns")
+        request = requests[(requests > first_decision[0]) & (requests < stop)]
+        if request.size == 0:
+            raise measure.MeasureError(f"no track_req in the conversion at {start * 1e9:.1f} ns")
+        top = measure.level_at(time, difference, first_decision[0] - 0.5e-9)
+        first_state.append(top)
+        final_at.append(request[0] - held.FINAL_READ_LEAD)
+        final_state.append(measure.level_at(time, difference, final_at[-1]))
+        level = schedule[first_level - 1 + index][1]
+        scaling.append(top / level if abs(level) > 0.1 else np.nan)
 
     vdiff = np.array([level for _, level in schedule[first_level - 1:first_level - 1 + LEVELS]])
     falls = measure.crossings(time, wave("ckb"), half, "fall")
@@ -183,6 +197,10 @@ def figures(raw, vdd, vrefp, vrefn, schedule, first_level, plates=(HIGH_PLATE, L
         time, [signal(raw, "i(vsupply)"), signal(raw, "i(vref_p)"), signal(raw, "i(vref_n)")],
         [vdd, vrefp, vrefn], level_edges[0], level_edges[-1])
     offset, ratio, error = measure.fit_levels(vdiff, codes)
+    levels = held.array_levels(time, [wave(name) for name in UPS], [wave(name) for name in DOWNS],
+                               np.array(final_at), half)
+    gain = held.array_gain(levels, first_state, final_state)
+    held_levels = held.reconstruct(levels, final_state, gain)
 
     report = {
         "cal_conversions": cal,
@@ -192,7 +210,8 @@ def figures(raw, vdd, vrefp, vrefn, schedule, first_level, plates=(HIGH_PLATE, L
         "power_mw": power * 1e3,
         "dc_error_lsb": error,
         "fit_gain": ratio,
-        "fs_range_vpp": measure.full_scale_vpp(ratio),
+        "fs_range_vpp": measure.held_full_scale_vpp(vdiff, held_levels),
+        "fs_range_codes_vpp": measure.full_scale_vpp(ratio),
         "fit_offset_code": offset,
         "top_scaling": float(np.nanmean(scaling)) if scaling else np.nan,
         "high_plate_error_mv": float(np.max(np.abs(high_error))) * 1e3,

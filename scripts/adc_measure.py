@@ -71,6 +71,25 @@ def full_scale_vpp(gain_ratio, lsb=LSB_V, codes=1024):
     return codes * lsb / gain_ratio
 
 
+def held_full_scale_vpp(vdiff, held, lsb=LSB_V, codes=1024):
+    """Differential input span that covers every code, from held levels in LSB.
+
+    held is each level's input as the converter holds it, in LSB about mid-scale (its DAC level
+    less the residue over the array gain), so the fit resolves the gain far below one code.
+    """
+    vdiff = np.asarray(vdiff, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if vdiff.size < 3 or vdiff.size != held.size:
+        raise MeasureError("the full scale needs at least three levels, each with a held value")
+    if not np.all(np.isfinite(held)):
+        raise MeasureError("a held level is not a number")
+    slope = np.polyfit(vdiff, held, 1)[0]
+    ratio = slope * lsb
+    if not 0.8 <= ratio <= 1.2:
+        raise MeasureError(f"held levels rise {ratio:.3f} times as fast as nominal, outside 0.8 to 1.2")
+    return full_scale_vpp(ratio, lsb, codes)
+
+
 def end_margins(sample_edges, ckb_falls, count=DECISIONS):
     """Time from the last decision of each conversion to the next sample.
 

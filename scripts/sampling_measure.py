@@ -21,6 +21,9 @@ BITS = 9
 READ_DELAY = 2.5e-9
 # the final code is read this long before track_req, after the plates have settled at it
 FINAL_READ_LEAD = 1.0e-9
+# the first state sets the array gain, so it is read just before the code arrives, once its step
+# from the input has settled
+FIRST_STATE_LEAD = 1.0e-9
 # a residue past this many LSB means the codes do not belong to the samples
 MAX_RESIDUE_LSB = 16
 BOOTSTRAP_CELL = ROOT / "cells" / "bootstrap.spice"
@@ -36,6 +39,24 @@ def held_samples(time, value, drive, threshold, delay=READ_DELAY, count=SAMPLES)
     when = edges[-count:] + delay
     if when[-1] > time[-1]:
         raise MeasureError("the run ends before the last sample is read")
+    return np.interp(when, time, value)
+
+
+def settled_first_state(time, value, clk, drive, threshold, lead=FIRST_STATE_LEAD, count=SAMPLES):
+    """value a fixed lead before the code arrives, after the clk edge that starts each of the last count drive edges."""
+    clk_edges = crossings(time, clk, threshold, "rise")
+    drive_edges = crossings(time, drive, threshold, "rise")
+    if drive_edges.size < count:
+        raise MeasureError(f"{drive_edges.size} drive edges, {count} needed")
+    when = []
+    for edge in drive_edges[-count:]:
+        earlier = clk_edges[clk_edges < edge]
+        if earlier.size == 0:
+            raise MeasureError(f"no clk edge before the drive edge at {edge * 1e9:.1f} ns")
+        read_at = earlier[-1] + stimulus.CODE_DELAY - lead
+        if read_at <= edge:
+            raise MeasureError(f"the code arrives before drive at {edge * 1e9:.1f} ns")
+        when.append(read_at)
     return np.interp(when, time, value)
 
 
@@ -293,7 +314,8 @@ def main(argv=None):
         levels = array_levels(time, ups, downs, when, vdd / 2)
         check_levels(levels, stimulus.sample_codes()[-SAMPLES:])
         residues = np.interp(when, time, difference)
-        gain = array_gain(levels, first_state, residues)
+        settled = settled_first_state(time, difference, signal(data, "v(clk)"), drive, vdd / 2)
+        gain = array_gain(levels, settled, residues)
         held = reconstruct(levels, residues, gain)
         sfdr = sfdr_db(held)
 

@@ -3,7 +3,7 @@ import pytest
 
 from scripts.adc_measure import (LSB_V, MeasureError, average_power, conversions_before,
                                  crossings, end_margins, fit_levels, full_scale_vpp,
-                                 read_code)
+                                 held_full_scale_vpp, read_code)
 
 
 def ideal_codes(vdiff):
@@ -58,6 +58,31 @@ def test_full_scale_of_a_shrunk_reference():
     assert full_scale_vpp(ratio) == pytest.approx(3.0 * vref_ratio, abs=0.005)
     assert full_scale_vpp(0.5) == pytest.approx(6.0)
     assert full_scale_vpp(2.0) == pytest.approx(1.5)
+
+
+def test_held_levels_resolve_the_full_scale_below_a_code():
+    # codes alone cannot tell 2.997 from 3.0 Vpp on 16 levels; held levels can
+    for full_scale in (2.997, 3.0, 3.003):
+        held = LEVELS * 1024 / full_scale
+        assert held_full_scale_vpp(LEVELS, held) == pytest.approx(full_scale, abs=1e-4)
+    shifted = LEVELS * 1024 / 2.997 + 37.0
+    assert held_full_scale_vpp(LEVELS, shifted) == pytest.approx(2.997, abs=1e-4)
+
+
+def test_held_full_scale_rejects_inverted_halved_and_missing_levels():
+    held = LEVELS * 1024 / 3.0
+    with pytest.raises(MeasureError):
+        held_full_scale_vpp(LEVELS, -held)
+    with pytest.raises(MeasureError):
+        held_full_scale_vpp(LEVELS, held / 2)
+    with pytest.raises(MeasureError):
+        held_full_scale_vpp(LEVELS, held * 2)
+    with pytest.raises(MeasureError):
+        held_full_scale_vpp(LEVELS, held[:-1])
+    garbled = held.copy()
+    garbled[3] = np.nan
+    with pytest.raises(MeasureError):
+        held_full_scale_vpp(LEVELS, garbled)
 
 
 def test_full_scale_rejects_a_bad_gain():

@@ -41,6 +41,23 @@ def test_samples_are_read_after_rising_drive():
     assert samples == pytest.approx([201.5e-3, 401.5e-3, 601.5e-3, 801.5e-3], abs=2e-5)
 
 
+def test_first_state_is_read_before_the_code_from_the_clk_edge():
+    time = np.linspace(0, 950e-9, 95001)
+    clk = ((time % 200e-9) < 100e-9).astype(float) * 1.8
+    clk[time < 50e-9] = 0.0
+    drive = np.roll(clk, 300)
+    value = time * 1e6
+    read = stimulus.CODE_DELAY - measure.FIRST_STATE_LEAD
+    samples = measure.settled_first_state(time, value, clk, drive, 0.9, count=3)
+    assert samples == pytest.approx([(edge + read) * 1e6 for edge in (400e-9, 600e-9, 800e-9)], abs=2e-5)
+    # drive later than the code: the first state never settles and the read must fail
+    late = np.roll(clk, 1500)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_first_state(time, value, clk, late, 0.9, count=3)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_first_state(time, value, np.zeros_like(clk), drive, 0.9, count=3)
+
+
 def test_too_few_drive_edges_fail():
     time = np.linspace(0, 100e-9, 1001)
     drive = np.where(time > 50e-9, 1.8, 0.0)
