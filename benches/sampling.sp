@@ -49,18 +49,7 @@ xcomp top_n top_p ckb dec ibias_cmp vdd_aux 0 comparator
 * the delay line's input mirror loads ibias_dl
 xdl_mirror ibias_dl ibias_dl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire loads, estimated as at the top level
-cw_top_p top_p 0 100f
-cw_top_n top_n 0 100f
-cw_vinp vinp 0 80f
-cw_vinn vinn 0 80f
-cw_vcm vcm 0 80f
-cw_vrefp vrefp 0 150f
-cw_vrefn vrefn 0 150f
-cw_gate_p gate_p 0 30f
-cw_gate_n gate_n 0 30f
-cw_gate_l gate_l 0 40f
-cw_gate_cm gate_cm 0 10f
+* wire loads between blocks, estimated as at the top level
 cw_clk clk 0 10f
 cw_track track 0 15f
 cw_track_top track_top 0 10f

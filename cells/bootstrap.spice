@@ -30,8 +30,9 @@ xdelay2_n track_d2 track_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 xdelay2_p track_d2 track_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xreset_n reset_gate track_d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset_p reset_gate track_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 10 um holds the plate within about 60 mV of vss against the first rise of the gate
-xbottom_reset boost_bottom reset_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 14 um holds the plate within about 45 mV of vss against the first rise of the gate, with the
+* drawn array's 116 fF of wiring on gate_l
+xbottom_reset boost_bottom reset_gate vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * recharge during hold
 * wells on boost_top, which rises above vdd while tracking

@@ -48,7 +48,7 @@ xb top bottom dac_unit128
 * vrefp switch: 32 um on 256 units, because its vgs is only vrefp
 * vrefn switch: 12 um on 256 units, for a bit step settled through the 100 ohm reference within 2.5 ns
 
-.subckt dac_half_h top vin gate_in rp8 rp7 rp6 rp5 rp4 rp3 rp2 rp1 rp0 rn8 rn7 rn6 rn5 rn4 rn3 rn2 rn1 rn0 rp_dummy vrefp vrefn vdd vss
+.subckt dac_half_h top vin gate_in vcm gate_l rp8 rp7 rp6 rp5 rp4 rp3 rp2 rp1 rp0 rn8 rn7 rn6 rn5 rn4 rn3 rn2 rn1 rn0 rp_dummy vrefp vrefn vdd vss
 * weight 256
 x8 top bottom8 dac_unit256
 xin8 vin gate_in bottom8 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -104,8 +104,10 @@ xp0 bottom0 rp0 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xn0 bottom0 rn0 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dummy
+* it samples vcm, so the input sees 511 units against the 512 that the DAC steps span and the
+* full scale clears 3.0 Vpp by 0.2 %
 xdum top bottom_dummy dac_unit1
-xin_dummy vin gate_in bottom_dummy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xin_dummy vcm gate_l bottom_dummy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp_dummy bottom_dummy rp_dummy vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends dac_half_h
 
@@ -182,13 +184,13 @@ xn_dummy bottom_dummy rn_dummy vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 a
 + rn_nl8 rn_nl7 rn_nl6 rn_nl5 rn_nl4 rn_nl3 rn_nl2 rn_nl1 rn_nl0 rp_dum rn_dum vdd vss
 
 * p side
-xph top_p vinp gate_p rp_ph8 rp_ph7 rp_ph6 rp_ph5 rp_ph4 rp_ph3 rp_ph2 rp_ph1 rp_ph0 rn_ph8 rn_ph7 rn_ph6
+xph top_p vinp gate_p vcm gate_l rp_ph8 rp_ph7 rp_ph6 rp_ph5 rp_ph4 rp_ph3 rp_ph2 rp_ph1 rp_ph0 rn_ph8 rn_ph7 rn_ph6
 + rn_ph5 rn_ph4 rn_ph3 rn_ph2 rn_ph1 rn_ph0 rp_dum vrefp vrefn vdd vss dac_half_h
 xpl top_p vcm gate_l rp_pl8 rp_pl7 rp_pl6 rp_pl5 rp_pl4 rp_pl3 rp_pl2 rp_pl1 rp_pl0 rn_pl8 rn_pl7 rn_pl6
 + rn_pl5 rn_pl4 rn_pl3 rn_pl2 rn_pl1 rn_pl0 rn_dum vrefp vrefn vdd vss dac_half_l
 
 * n side
-xnh top_n vinn gate_n rp_nh8 rp_nh7 rp_nh6 rp_nh5 rp_nh4 rp_nh3 rp_nh2 rp_nh1 rp_nh0 rn_nh8 rn_nh7 rn_nh6
+xnh top_n vinn gate_n vcm gate_l rp_nh8 rp_nh7 rp_nh6 rp_nh5 rp_nh4 rp_nh3 rp_nh2 rp_nh1 rp_nh0 rn_nh8 rn_nh7 rn_nh6
 + rn_nh5 rn_nh4 rn_nh3 rn_nh2 rn_nh1 rn_nh0 rp_dum vrefp vrefn vdd vss dac_half_h
 xnl top_n vcm gate_l rp_nl8 rp_nl7 rp_nl6 rp_nl5 rp_nl4 rp_nl3 rp_nl2 rp_nl1 rp_nl0 rn_nl8 rn_nl7 rn_nl6
 + rn_nl5 rn_nl4 rn_nl3 rn_nl2 rn_nl1 rn_nl0 rn_dum vrefp vrefn vdd vss dac_half_l

@@ -32,22 +32,7 @@ xcomp top_n top_p ckb dec ibias_cmp vdd vss comparator
 
 xdelay ring_en drive code3 code2 code1 code0 ckb ibias_dl vdd vss delay_line
 
-* wire loads, estimated
-* top plates: routing over the array, about 4 % of 2.7 pF
-cw_top_p top_p vss 100f
-cw_top_n top_n vss 100f
-* input, vcm and reference trunks along the array
-cw_vinp vinp vss 80f
-cw_vinn vinn vss 80f
-cw_vcm vcm vss 80f
-cw_vrefp vrefp vss 150f
-cw_vrefn vrefn vss 150f
-* boosted gate lines along the switch row
-cw_gate_p gate_p vss 30f
-cw_gate_n gate_n vss 30f
-cw_gate_l gate_l vss 40f
-cw_gate_cm gate_cm vss 10f
-* timing nets
+* timing nets between blocks, estimated wire loads
 cw_clk clk vss 10f
 cw_track track vss 15f
 cw_track_top track_top vss 10f

@@ -259,16 +259,46 @@ Lost via cuts
    and LVS found sources open in one bank. Contact centres now snap to the grid.
 
 Settling of the bottom plates on the extracted array
-   With the layout key in signoff/ottsar.toml the conversion bench at tt gave dc_error_lsb 2.54 and
-   fs_range_vpp 2.989, against 0.45 and 3.004 on the schematic (``signoff sim signoff/ottsar.toml
-   conversion --corner tt``, extracted array, figures recomputed from its raw file because the bench
-   still probed the schematic's bottom-plate node). The residue at each latch edge was still moving
-   by several mV, where on the schematic it had settled to 1 uV. The dac_driver_step bench on the
-   extracted array gave settle8_ns 6.28 and settle0_ns 5.39, against 2.44 and 0.26 on the schematic.
-   Each group's bottom plate runs on a metal2 track along every row of its half and through a band,
-   so the extraction gives 78 fF of wiring on the one-unit group (whose capacitor is 2.65 fF) and
-   828 fF on the 256-unit group. The 0.42 um switches of the small groups and the 100 ohm reference
-   then settle within several ns rather than a fraction. The bottom-plate routing must be shortened
-   to the rows that hold each group, or the small groups' switches sized for their wiring, before the
-   converter is signed off on the drawn array. Until then signoff/ottsar.toml simulates the schematic
-   array, and the linearity rows use its weights.
+   1. With the layout key in signoff/ottsar.toml the conversion bench at tt gave dc_error_lsb 2.54
+      and fs_range_vpp 2.989, against 0.45 and 3.004 on the schematic (``signoff sim
+      signoff/ottsar.toml conversion --corner tt``, extracted array, figures recomputed from its raw
+      file because the bench still probed the schematic's bottom-plate node). The residue at each
+      latch edge was still moving by several mV. The dac_driver_step bench on the extracted array gave
+      settle8_ns 6.28 and settle0_ns 5.39, against 2.44 and 0.26 on the schematic. Every row then held
+      every group in proportion, so each row carried a metal2 track for each of up to seven groups
+      along its whole length, 0.14 um from the next. The extraction gave 3.5 pF of bottom-plate wiring
+      for each half (828 fF on the 256-unit group, 360 fF on the 16-unit group and 78 fF on the
+      one-unit group), mostly track-to-track coupling.
+   2. A hand run of the same step deck with its bottom plates saved showed two slow parts. Every plate
+      on a reference followed a 65 mV sag that recovered with about 1 ns, the 100 ohm source against
+      the 10 pF of array and wiring on each reference. The 16-unit plate itself settled with about
+      2 ns, its 2 um switch driving 386 fF. Scaling every switch with its plate's total capacitance in
+      that deck moved settle8_ns only from 6.3 to 4.0 ns, so the wiring had to go. Wider track pitch
+      (0.6 and 0.84 um, same extraction) cut the 16-unit group's wiring by 15 % and 19 % only.
+   3. Whole rows now go to the 256-unit group (the row pairs nearest and farthest from the centre) and
+      to the 128-unit group, and the remaining pair holds the 64-, 32-, 16- and 8-unit groups spread
+      about the row centre, with the small groups next to the band in the row nearer the bank. A row
+      carries one track, or up to seven in the two rest rows, spread over the track zone, and the
+      strips from the tracks to the caps are 0.6 um wide instead of 1.4 um. Each row still has two
+      ends facing the ring, so the 256- and 128-unit groups hold their share of the ends exactly.
+      The wiring per half fell to 1.45 pF (415 fF on the 256-unit group, 149 fF on the 16-unit group,
+      49 fF on the one-unit group). The largest weight error became 0.019 to 0.032 LSB (``signoff run
+      signoff/dac_array.toml``), below the 0.031 to 0.050 LSB of the old placement. settle8_ns is
+      4.07, 5.33 and 3.27 ns and settle0_ns 3.42, 4.55 and 2.79 ns at tt, ss_cold and ff_hot
+      (``signoff sim signoff/ottsar.toml dac_driver_step``, extracted). The conversion bench then
+      converted every level on an exact line at every corner (dc_error_lsb below 1e-12, ``signoff sim
+      signoff/ottsar.toml conversion`` at tt, ss_cold and ff_hot, extracted), and signoff/ottsar.toml
+      now simulates the extracted array in every bench.
+
+Stale device cells in the layout build
+   Magic loads a cell of the same name from build/layout/devices before the script paints it, so a
+   rebuild after an edit of the unit cell kept the old strip beside the new one. The layout target now
+   empties that folder first.
+
+Full scale read from integer codes
+   On the extracted array every level converted on an exact line, 66 codes apart, and fs_range_vpp
+   read 2.9996 Vpp at every corner, below the 3.0 Vpp row. Sixteen integer codes over 2.9 V fix the
+   gain only to about 0.15 %, so the figure followed the code quantisation rather than the
+   converter. The conversion bench now reconstructs each level's held value, as the sampling bench
+   does, from its final code less the residue over the array gain, and fits the full scale to those
+   values. The figure from the codes alone is printed as fs_range_codes_vpp.

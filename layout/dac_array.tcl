@@ -155,7 +155,7 @@ proc place_unit {cell x r} {
 
 load dac_unit
 place $cap_cell [expr {1.3 - $cap_x}] $cap_y
-rect metal3 0.6 0.2 2.0 [expr {$cap_y - 0.6}]
+rect metal3 1.0 0.2 1.6 [expr {$cap_y - 0.6}]
 save $device_dir/dac_unit
 
 load dac_unit_short
@@ -165,48 +165,71 @@ save $device_dir/dac_unit_short
 # placement map
 
 # rows pair cap to cap within one side, H with L, so a half gains from its neighbour row
-# exactly what the other half gains. The upper sixteen rows mirror the lower sixteen, so
-# each unit's mirror image about the array centre belongs to its own group.
+# exactly what the other half gains. The upper sixteen rows mirror the lower sixteen.
 set row_class {ph pl nl nh nh nl pl ph pl ph nh nl nl nh ph pl}
 set row_class [concat $row_class [lreverse $row_class]]
 set rows 32
 set columns 64
 
-proc slot_group {slot} {
+# Each half fills four mirrored row pairs of its class. Whole rows go to the 256-unit group
+# (the pairs nearest and farthest from the centre) and to the 128-unit group, so that a row
+# carries one bottom-plate track rather than one for every group. Every row, and so every
+# group, then has two ends facing the ring, in proportion to the weights down to 128 units.
+array set pair_group {0 8 1 7 2 rest 3 8}
+
+# rest rows: the 64-, 32- and 16-unit groups spread over the row by their distance from the
+# centre. The row farther from the bank takes the 8-unit group on the remaining slots, and
+# the row nearer the bank takes the small groups there, moved next to its band.
+proc spread {slot last} {
     set v [expr {$slot < 32 ? 31 - $slot : $slot - 32}]
-    if {$v % 2} { return 8 }
-    if {$v % 4 == 2} { return 7 }
-    if {$v % 8 == 4} { return 6 }
-    if {$v % 16 == 8} { return 5 }
-    if {$v == 16} { return 4 }
-    return rest
+    if {$v % 2} { return 6 }
+    if {$v % 4 == 2} { return 5 }
+    if {$v % 8 == 4} { return 4 }
+    return $last
+}
+set small_order {2 1 2 0 d 2 1 2}
+
+proc swap_slots {name a b} {
+    upvar $name row
+    set keep [lindex $row $a]
+    lset row $a [lindex $row $b]
+    lset row $b $keep
 }
 
-# the two centre slots of each row hold the small groups; pair 0 is nearest the centre
-proc rest_group {pair upper slot} {
-    switch $pair {
-        0 {
-            if {$upper} {
-                return [expr {$slot == 31 ? 1 : "d"}]
-            }
-            return [expr {$slot == 31 ? 0 : 1}]
+# slots listed from the band's end of the row
+proc rest_row {near_bank} {
+    global columns small_order
+    set row {}
+    for {set s 0} {$s < $columns} {incr s} {
+        lappend row [spread $s [expr {$near_bank ? "s" : 3}]]
+    }
+    if {!$near_bank} { return $row }
+
+    set free {}
+    for {set s 9} {$s < $columns} {incr s} {
+        if {[lindex $row $s] eq "s"} { lappend free $s }
+    }
+    for {set s 1} {$s <= 8} {incr s} {
+        if {[lindex $row $s] ne "s"} {
+            swap_slots row $s [lindex $free 0]
+            set free [lrange $free 1 end]
         }
-        1 { return 2 }
-        default { return 3 }
     }
-}
+    foreach s {1 2 3 4 5 6 7 8} g $small_order { lset row $s $g }
 
-# the end units of a row face a ring unit tied to the top plate, so the ends are shared
-# out in proportion to the weights: two pairs keep weight 256 there, one takes 128,
-# and the last 64 and 32
-proc edge_group {pair upper end} {
-    switch $pair {
-        2 { return 7 }
-        3 { return [expr {($end eq "left") != $upper ? 6 : 5}] }
-        default { return 8 }
+    # ends: one for the 32-unit group and one for the 16-unit group, each traded with the
+    # nearest slot of its group
+    foreach end [list 0 [expr {$columns - 1}]] g {5 4} {
+        set best ""
+        for {set s 9} {$s < $columns - 1} {incr s} {
+            if {[lindex $row $s] eq $g && ($best eq "" || abs($s - $end) < abs($best - $end))} {
+                set best $s
+            }
+        }
+        swap_slots row $end $best
     }
+    return $row
 }
-array set edge_partner {7 30 6 28 5 24}
 
 array set group_of {}
 array set class_of {}
@@ -218,24 +241,21 @@ foreach class {ph pl nh nl} {
         set class_of($r) $class
         if {$r < $rows / 2} { set lower [linsert $lower 0 $r] } else { lappend upper $r }
     }
+    # the P bank lies below the array and the N bank above it
+    set bank_upper [expr {[string index $class 0] eq "n"}]
     foreach pair {0 1 2 3} {
         foreach r [list [lindex $lower $pair] [lindex $upper $pair]] is_upper {0 1} {
-            for {set s 0} {$s < $columns} {incr s} {
-                set g [slot_group $s]
-                if {$g eq "rest"} { set g [rest_group $pair $is_upper $s] }
-                set group_of($r,$s) $g
+            set g $pair_group($pair)
+            if {$g ne "rest"} {
+                set row [lrepeat $columns $g]
+            } else {
+                set row [rest_row [expr {$is_upper == $bank_upper}]]
             }
-            foreach end {left right} {
-                set g [edge_group $pair $is_upper $end]
-                if {$g == 8} continue
-                set v $edge_partner($g)
-                if {$end eq "left"} {
-                    set group_of($r,0) $g
-                    set group_of($r,[expr {31 - $v}]) 8
-                } else {
-                    set group_of($r,[expr {$columns - 1}]) $g
-                    set group_of($r,[expr {32 + $v}]) 8
-                }
+            # P bands lie left of the array and N bands right of it
+            if {!$bank_upper} {
+                for {set s 0} {$s < $columns} {incr s} { set group_of($r,$s) [lindex $row $s] }
+            } else {
+                for {set s 0} {$s < $columns} {incr s} { set group_of($r,[expr {$columns - 1 - $s}]) [lindex $row $s] }
             }
         }
     }
@@ -324,6 +344,14 @@ for {set r 0} {$r < $rows} {incr r} {
     }
 }
 
+# a row's tracks spread over the seven places, a lone track in the middle of them
+proc track_slot {r g} {
+    global tracks
+    set count [llength $tracks($r)]
+    if {$count == 1} { return 3 }
+    return [expr {round([lsearch $tracks($r) $g] * 6.0 / ($count - 1))}]
+}
+
 # band order: each side's twenty bottom-plate nets
 set band(p) {}
 set band(n) {}
@@ -342,8 +370,7 @@ for {set r 0} {$r < $rows} {incr r} {
     for {set s 0} {$s < $columns} {incr s} {
         set x [expr {$s * $pitch_x}]
         place_unit dac_unit $x $r
-        set t [lsearch $tracks($r) $group_of($r,$s)]
-        via track [expr {$x + 1.3}] [track_y $r $t]
+        via track [expr {$x + 1.3}] [track_y $r [track_slot $r $group_of($r,$s)]]
     }
 }
 
@@ -360,7 +387,7 @@ for {set r 0} {$r < $rows} {incr r} {
         }
         set net $side$half$g
         set bx [band_x $side $net]
-        set y [track_y $r [lsearch $tracks($r) $g]]
+        set y [track_y $r [track_slot $r $g]]
         if {$side eq "p"} {
             hwire metal2 [expr {$bx - 0.2}] [expr {[lindex $xs end] + 0.19}] $y $track_width
         } else {
@@ -507,24 +534,30 @@ proc line_tap {name x2 y} {
     if {![info exists line_high($name)] || $y > $line_high($name)} { set line_high($name) $y }
 }
 
+# bank columns: the L groups, then the H dummy, which samples vcm and so sits on the L rails,
+# then the H groups
+set bank_order {}
+foreach g $group_order { lappend bank_order [list l $g l] }
+lappend bank_order {h d l}
+foreach g [lrange $group_order 0 end-1] { lappend bank_order [list h $g h] }
+
 # one bank per side: input switches nearest the array, then the vrefn and the vrefp switches
 proc bank {side y0 direction stair_y} {
-    global switch_width group_order
+    global switch_width bank_order
 
     set columns {}
-    foreach half {l h} {
-        foreach g $group_order {
-            set devices {}
-            foreach {kind model} {in nfet_01v8 n nfet_01v8 p pfet_01v8} {
-                set widths $switch_width($kind,$half)
-                if {[dict exists $widths $g]} {
-                    lappend devices $kind $model [dict get $widths $g]
-                } else {
-                    lappend devices $kind $model 0
-                }
+    foreach entry $bank_order {
+        lassign $entry half g rails
+        set devices {}
+        foreach {kind model} {in nfet_01v8 n nfet_01v8 p pfet_01v8} {
+            set widths $switch_width($kind,$half)
+            if {[dict exists $widths $g]} {
+                lappend devices $kind $model [dict get $widths $g]
+            } else {
+                lappend devices $kind $model 0
             }
-            lappend columns [list $half $g $devices]
         }
+        lappend columns [list $half $g $devices $rails]
     }
 
     # row heights
@@ -559,8 +592,8 @@ proc bank {side y0 direction stair_y} {
     set half_start(l) $x
     set index 0
     foreach column $columns {
-        lassign $column half g devices
-        if {$half eq "h" && ![info exists half_start(h)]} {
+        lassign $column half g devices rails
+        if {$rails eq "h" && ![info exists half_start(h)]} {
             set half_end(l) [expr {$x - 0.6}]
             set x [expr {$x + 1.0}]
             set half_start(h) $x
@@ -641,15 +674,14 @@ for {set i 0} {$i < 20} {incr i} {
 # band trunks, from their tracks to their staircase step
 foreach side {p n} {
     set i 0
-    foreach half {l h} {
-        foreach g $group_order {
-            set net $side$half$g
-            set bx [band_x $side $net]
-            set sy [lindex [set stair_$side] $i]
-            set ys [concat $band_span($net) $sy]
-            vwire metal3 $bx [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}] 0.4
-            incr i
-        }
+    foreach entry $bank_order {
+        lassign $entry half g
+        set net $side$half$g
+        set bx [band_x $side $net]
+        set sy [lindex [set stair_$side] $i]
+        set ys [concat $band_span($net) $sy]
+        vwire metal3 $bx [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}] 0.4
+        incr i
     }
 }
 

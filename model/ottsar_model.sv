@@ -192,15 +192,17 @@ module ottsar_model #(
 
   // dac
   // Charge conservation on each top plate, which sampled vcm while its H half sampled the
-  // input and its L half sampled vcm. Conversion starts with every H plate on vrefp and
-  // every L plate on vrefn, and the parasitic goes to ground. switched[half][pattern] is the
+  // input and its L half and the H dummy sampled vcm. Conversion starts with every H plate
+  // on vrefp and every L plate on vrefn, and the parasitic goes to ground. switched[half][pattern] is the
   // capacitance of the groups that a pattern of up or dn has moved, tabulated once the
   // weights are read, because a loop over the groups at every step makes Icarus slow.
   assign top_p = !drive ? VCM
-                        : VCM + (sum_of[PH] * (VREFP - vinp_held) + sum_of[PL] * (VREFN - VCM)
+                        : VCM + ((sum_of[PH] - weight[PH][DUMMY]) * (VREFP - vinp_held)
+                                 + weight[PH][DUMMY] * (VREFP - VCM) + sum_of[PL] * (VREFN - VCM)
                                  + (VREFP - VREFN) * (switched[PL][up] - switched[PH][dn])) / total_p;
   assign top_n = !drive ? VCM
-                        : VCM + (sum_of[NH] * (VREFP - vinn_held) + sum_of[NL] * (VREFN - VCM)
+                        : VCM + ((sum_of[NH] - weight[NH][DUMMY]) * (VREFP - vinn_held)
+                                 + weight[NH][DUMMY] * (VREFP - VCM) + sum_of[NL] * (VREFN - VCM)
                                  + (VREFP - VREFN) * (switched[NL][dn] - switched[NH][up])) / total_n;
 
   // comparator

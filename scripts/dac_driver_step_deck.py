@@ -133,11 +133,9 @@ L += wrap(["top_p", "top_n", "vinp", "vinn", "vcm", "vrefp", "vrefn", "gate_p", 
 A("xcomp top_n top_p ckb dec ibias_cmp vdd 0 comparator")
 A("xdl_mirror ibias_dl ibias_dl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58")
 A("")
-A("* wire loads as at the top level")
-for net, c in [("top_p", "100f"), ("top_n", "100f"), ("vinp", "80f"), ("vinn", "80f"), ("vcm", "80f"),
-               ("vrefp", "150f"), ("vrefn", "150f"), ("gate_p", "30f"), ("gate_n", "30f"), ("gate_l", "40f"),
-               ("gate_cm", "10f"), ("clk", "10f"), ("track", "15f"), ("track_top", "10f"), ("drive", "15f"),
-               ("ckb", "15f"), ("dec", "5f")]:
+A("* wire loads between blocks as at the top level")
+for net, c in [("clk", "10f"), ("track", "15f"), ("track_top", "10f"), ("drive", "15f"), ("ckb", "15f"),
+               ("dec", "5f")]:
     A("cw_%s %s 0 %s" % (net, net, c))
 A("")
 A(".control")

@@ -27,10 +27,12 @@ comparator. A delay line paces the bit clock, and the controller chooses its del
 
 ## Results
 
-Unless a row says otherwise, the figures come from the sign-off run of `.ci/run` on a clean clone
-(`signoff run signoff/ottsar.toml` in `make test`, commit 941b8a6, 2026-12-20). They are schematic runs: the converter's
-benches simulate the schematic DAC array with estimated wire loads, because the drawn array does not
-yet settle fast enough (see below). Rows marked unmet stand in `signoff/pending` with their reasons.
+Every bench of `signoff/ottsar.toml` simulates the DAC array as extracted from its layout
+(capacitance only), with the other blocks as schematics. Unless a row says otherwise, the figures below
+come from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/ottsar.toml` in `make
+test`, commit 941b8a6, 2026-12-20), which still simulated the schematic array with estimated wire loads.
+The figures of the drawn array since then are given after the table. Rows marked unmet stand in
+`signoff/pending` with their reasons.
 
 | figure | tt | ss_cold | ff_hot | limit | state |
 |---|---|---|---|---|---|
@@ -57,25 +59,22 @@ test state, gives 61.4, 69.6 and 59.1 dB. It is printed as a diagnostic (sfdr_fi
 the conversion decides near balance, where the nonlinear charge of the comparator's input pair and the
 top-plate switch junctions has returned (doc/failures.rst, SFDR of the held samples).
 
-On the drawn array's own extracted weights the linearity bench gave DNL 0.11 to 0.30 LSB and INL 0.12
-to 0.24 LSB over the same 20 seeds (`signoff sim` of the linearity bench with the array's layout
-key, tt).
-
-CI on 8 cores took 27 minutes of wall time and 142 CPU-minutes for `.ci/run` on a clean clone with an
-empty HOME (the conversion bench about 30 CPU-minutes a corner, the sampling bench about 16).
-
 The drawn array is signed off on its own by `signoff run signoff/dac_array.toml`: DRC clean in the
-KLayout deck and in Magic's full rules, LVS matched, and a largest systematic bit-weight error of
-0.031 to 0.050 LSB over the three corners (extracted, capacitance only; limit 0.06). Its area is 65,426 um2. With the
-converter on the extracted array, the conversion bench at tt gave 2.54 LSB of DC error and a full
-scale of 2.989 Vpp, because each group's bottom-plate track carries far more wiring than its
-capacitor (78 fF on the one-unit group), and the small switches then settle in several ns.
+KLayout deck and in Magic's full rules, LVS matched, and a largest systematic bit-weight error of 0.019
+to 0.032 LSB over the three corners (extracted, capacitance only; limit 0.06). Its area is 65,426 um2.
+Whole rows hold the 256- and 128-unit groups, and one row pair of each half holds the smaller groups,
+so that a row carries one bottom-plate track rather than one for every group. Each half then carries
+1.45 pF of bottom-plate wiring. On the extracted array a bit 8 step settles to 0.25 LSB in 4.07, 5.33
+and 3.27 ns at tt, ss_cold and ff_hot, and the conversion bench converted every level on an exact line
+at every corner (`signoff sim` of the dac_driver_step and conversion benches, extracted,
+doc/failures.rst). The H dummy samples vcm, so the input sees 511 units against the 512 that the DAC
+steps span, and the full scale is 3.006 Vpp by design.
 
 The conversion bench shows range scaling at work: at each sampling edge the H bottom plate sits within
 0.01 mV of vinp and the L bottom plate within 0.001 mV of vcm, and after drive the top-plate difference
-is about -0.47 times the input, which is -1/2 less the top-plate parasitic. The full scale is read from
-the fitted gain of integer codes, so it resolves about 0.15 % (an ideal quantiser gives 3.0039 Vpp on
-the 16 levels).
+is about -0.47 times the input, which is -1/2 less the top-plate parasitic. The full scale is fitted
+to each level's held value, its final code less the residue over the array gain, because sixteen
+integer codes fix the gain only to about 0.15 % (fs_range_codes_vpp prints that coarser figure).
 
 `make sweep` ran outside CI. At the six crossings of sweep/blocks.md every block bench met its rows
 except comparator recovery, which took 3.12 ns at ss 1.7 V 85 C and 3.22 ns at ff 1.9 V 85 C with
@@ -116,14 +115,13 @@ Netgen and KLayout, Python 3 with NumPy and pytest, and the sky130A PDK under `$
 
 `.ci/run` installs what is missing and calls `make test`. `signoff run signoff/dac_array.toml` signs
 the drawn array off as an analog block: DRC, LVS and the largest bit-weight error of the extracted
-array. signoff/ottsar.toml still simulates the schematic array with estimated wire loads, because the
-converter does not yet convert right on the extracted array (doc/failures.rst, DAC array layout).
+array. signoff/ottsar.toml simulates that extracted array in every bench.
 
 ## Layout of the tree
 
 | folder | content |
 |---|---|
-| cells/ | one SPICE subcircuit a block, and the top level `ottsar.spice` (wiring and estimated wire loads) |
+| cells/ | one SPICE subcircuit a block, and the top level `ottsar.spice` (wiring, with estimated loads on the timing nets) |
 | layout/ | the Magic script that draws the DAC array, and its make rules |
 | rtl/ | the controller `sar_ctrl.sv` and its co-simulation wrapper |
 | model/ | the real-number model around the unchanged controller (converter core so far) |
