@@ -10,7 +10,9 @@
 * one threshold at mid supply, so that no unknown state reaches icarus
 .model ctrl_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model ctrl_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n)
-.model ctrl_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl_cosim.vvp"] delay=1n)
+* 2.3 ns is the routed controller's slowest delay from ckb to an output (flow bench, ss 1.6 V 100 C).
+* Its clk-launched outputs take up to 3.4 ns, which only starts each conversion later.
+.model ctrl_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl_cosim.vvp"] delay=2.3n)
 
 ain [clk rst_n ckb dec] [d_clk d_rst_n d_ckb d_dec] ctrl_in
 

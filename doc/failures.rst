@@ -81,6 +81,26 @@ Unknown state at the bridges
    An adc_bridge with a band between in_low and in_high hands Icarus an unknown state on every edge,
    and 0 to x to 1 makes two posedges. The bridges use one threshold at vdd/2.
 
+Setup through dn at the slow corner
+   The first run of the stock flow routed the controller with no violation but gave -0.029 ns of
+   setup slack at ss 1.6 V 100 C with the 5 % derate (``signoff sim signoff/ottsar.toml flow --corner
+   tt``). The worst path ran from clk through start_token and count_clear to the clear of bits[5],
+   and through ~bits & made to dn[4], against half the shortest bit period. The same gate could also
+   pulse dn high when count_clear cleared bits ahead of made. dn now has a register of its own,
+   cleared with bits. Setup slack is 0.030 ns and hold slack 0.115 ns (same bench), and the logic
+   bench and the controller testbench still pass.
+
+Controller output delay in the co-simulation
+   The co-simulation delayed every controller output by 1.0 ns. The routed controller takes up to
+   2.28 ns from ckb and 3.37 ns from clk to an output at ss 1.6 V 100 C with the 5 % derate
+   (``signoff sim signoff/ottsar.toml flow --corner tt``). With 3.4 ns on every output the
+   conversion bench at ss_cold gave dc_error_lsb 2.67, because the DAC then settles for 1.1 ns less
+   before the next decision. With 2.3 ns it gave 0.55 at ss_cold and 0.52 at tt, with end margins of
+   36.8 and 37.1 ns (``signoff sim signoff/ottsar.toml conversion`` at each corner, extracted array,
+   with dn from its own register). The co-simulation now delays every
+   output by 2.3 ns. The clk-launched outputs, 1.1 ns later still in silicon, start each conversion
+   later and leave about 35.7 ns of end margin.
+
 Conversion bench
 ----------------
 
@@ -171,6 +191,26 @@ Bootstrap device stress
    in the track_top bootstrap) with 36 ns of tracking, and 1.749 V at ff 1.7 V 85 C with 22 ns
    (``signoff sim`` of the sampling bench at each corner, ``--corner ff_hot --at temp=-20`` and
    ``--at vdd=1.7``). The margin at ff_hot is 2 mV.
+
+Bootstrap stress on the drawn array
+   On the extracted array gate_l carries 116 fF of wiring (46 fF of it to the vcm line beside it),
+   against the 40 fF estimated. The bottom plate of the gate_l bootstrap then dipped further at the
+   first rise of the gate, and stress_v reached 1.956 V at ff_hot (Vgd of xbottom_reset, ``signoff
+   sim signoff/ottsar.toml sampling --corner ff_hot``, extracted array). xbottom_reset went from 10
+   to 14 um. stress_v is now 1.891, 1.757 and 1.943 V at tt, ss_cold and ff_hot, and well_forward_v
+   0.110, -0.455 and 0.017 V (same bench at each corner, extracted array). The forward bias at tt is
+   on the dwell_low junction of the vinn bootstrap, whose input now also charges 1.45 pF of H
+   bottom-plate wiring when tracking starts.
+
+Array gain read before the array settled
+   At ss_cold on the extracted array the sampling bench gave 72.82 dB, with residues of -6.7 to
+   7.8 LSB and an array gain of 1.021 mV/LSB against 1.294 mV/LSB at tt (``signoff sim`` of the
+   sampling bench, extracted array). The gain came from the first state read 2.5 ns after drive,
+   where the plates had not yet settled from the input to their first references, so every held
+   sample was scaled wrongly. The codes now arrive 12 ns after the clk edge instead of 6 ns, and the
+   gain is taken from the first state 1 ns before they arrive. The held samples give 89.53, 92.70
+   and 87.46 dB at tt, ss_cold and ff_hot (same bench at each corner). The first state at 2.5 ns is
+   still printed as sfdr_first_state_db (59.07, 38.91 and 60.11 dB).
 
 vcm disturbance
    With a 20 kohm a side divider and 10 pF, vcm swung from 0.50 to 0.84 V in the sampling run, because

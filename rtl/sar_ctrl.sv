@@ -35,6 +35,7 @@ module sar_ctrl (
   logic        count_clear;
   logic [9:0]  made;
   logic [9:0]  bits;
+  logic [9:0]  downs;
   logic [10:0] chain;
   logic        pass;
 
@@ -47,7 +48,7 @@ module sar_ctrl (
 
   // outputs
   assign up        = bits[9:1];
-  assign dn        = ~bits[9:1] & made[9:1];
+  assign dn        = downs[9:1];
   assign ring_en   = run && (trial || !done);
   assign track_req = !run || (done && !trial);
 
@@ -66,15 +67,19 @@ module sar_ctrl (
       armed_token <= start_token;
 
   // successive approximation
+  // dn has a register of its own rather than ~bits & made, which could pulse high when
+  // count_clear clears bits ahead of made at the start of a conversion.
   assign next_made = {1'b1, made[9:1]};
 
   always_ff @(negedge ckb or posedge count_clear)
     if (count_clear) begin
-      made <= '0;
-      bits <= '0;
+      made  <= '0;
+      bits  <= '0;
+      downs <= '0;
     end else if (!done) begin
-      made <= next_made;
-      bits <= bits | ({10{dec}} & (next_made ^ made));
+      made  <= next_made;
+      bits  <= bits | ({10{dec}} & (next_made ^ made));
+      downs <= downs | ({10{!dec}} & (next_made ^ made));
     end
 
   // trial cycle count
