@@ -1,205 +1,31 @@
-"""Linearity bench: dac_array weights at one mismatch seed, then DNL and INL of the model core."""
+"""Linearity bench: dac_array weights at one mismatch seed, then DNL and INL of the model."""
 
 import argparse
 import math
 import os
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-BITS = 9
+from scripts import block_runs  # noqa: E402
+from scripts import model_parameters as parameters  # noqa: E402
+from scripts import model_run  # noqa: E402
+from scripts.model_parameters import GROUPS, HALVES, UNITS, WEIGHT_NAMES, weight_name  # noqa: E402
+
+BITS = parameters.BITS
 CODES = 1024
-HALVES = ("ph", "pl", "nh", "nl")
-GROUPS = [str(k) for k in range(BITS - 1, -1, -1)] + ["dummy"]
-UNITS = {str(k): 2 ** k for k in range(BITS)} | {"dummy": 1}
-FREQUENCY = 1e6
 BINARY_TOLERANCE = 0.4
-GATES = ["gate_p", "gate_n", "gate_l", "gate_cm", "rp_dum", "rn_dum"] + [
-    f"{switch}_{half}{k}" for half in HALVES for switch in ("rp", "rn") for k in range(BITS)]
-SUPPLIES = ["vdd", "vss", "vrefp", "vrefn", "vinp", "vinn", "vcm", "top_p", "top_n"]
+PARAMETER_NAMES = parameters.ARRAY_NAMES
 MODEL_SOURCES = [ROOT / "rtl" / "sar_ctrl.sv", ROOT / "model" / "ottsar_model.sv",
                  ROOT / "benches" / "linearity_tb.sv"]
 
 
 class BenchError(RuntimeError):
     pass
-
-
-def weight_name(half, group):
-    return f"{half}{group}" if group != "dummy" else f"{half}_dummy"
-
-
-WEIGHT_NAMES = [weight_name(half, group) for half in HALVES for group in GROUPS]
-PARAMETER_NAMES = WEIGHT_NAMES + ["parasitic_p", "parasitic_n"]
-
-
-def subckt_ports(netlist_text, name):
-    """Port names of one .subckt, with its continuation lines joined."""
-    lines = netlist_text.splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
-            ports = words[2:]
-            for following in lines[index + 1:]:
-                if not following.startswith("+"):
-                    break
-                ports += following[1:].split()
-            return [port.lower() for port in ports if "=" not in port]
-    raise BenchError(f"no .subckt {name} in the netlist")
-
-
-# weight measurement
-
-def plate_gates(gates, half, k, reference):
-    """Gate levels (1 = vdd) that put one plate on vrefp, on vrefn, or on neither."""
-    gates[f"rp_{half}{k}"] = 0 if reference == "vrefp" else 1
-    gates[f"rn_{half}{k}"] = 1 if reference == "vrefn" else 0
-
-
-def switch_states(kind, group):
-    """Gate levels and the driven node for one AC run.
-
-    Groups of the H halves and the L dummy are driven from vrefn, groups of the L halves
-    and the H dummy from vrefp, because each dummy has a switch to one reference only.
-    Every other plate of the measured halves sits on the quiet reference, and the other
-    halves sit on vin or vcm through their input switches, so that only the selected
-    group of each side carries AC current into its top plate.
-    """
-    gates = {name: 0 for name in GATES}
-    if kind == "parasitic":
-        for k in range(BITS):
-            for half in ("ph", "nh"):
-                plate_gates(gates, half, k, "vrefp")
-            for half in ("pl", "nl"):
-                plate_gates(gates, half, k, "vrefn")
-        gates["rp_dum"] = 0
-        gates["rn_dum"] = 1
-        return gates, "top"
-
-    high = kind == "h"
-    measured, parked = (("ph", "nh"), ("pl", "nl")) if high else (("pl", "nl"), ("ph", "nh"))
-    if group == "dummy":
-        driven = "vrefp" if high else "vrefn"
-    else:
-        driven = "vrefn" if high else "vrefp"
-    quiet = "vrefp" if driven == "vrefn" else "vrefn"
-
-    for half in measured:
-        for k in range(BITS):
-            plate_gates(gates, half, k, driven if str(k) == group else quiet)
-    for half in parked:
-        for k in range(BITS):
-            plate_gates(gates, half, k, "neither")
-
-    dummy_driven = group == "dummy"
-    if high:
-        gates["gate_l"] = 1
-        gates["rp_dum"] = 0 if dummy_driven or quiet == "vrefp" else 1
-    else:
-        gates["gate_p"] = 1
-        gates["gate_n"] = 1
-        gates["rp_dum"] = 1
-        gates["rn_dum"] = 1 if dummy_driven or quiet == "vrefn" else 0
-    return gates, driven
-
-
-def weight_runs():
-    return [("h", group) for group in GROUPS] + [("l", group) for group in GROUPS] + [
-        ("parasitic", "")]
-
-
-def write_weight_deck(path, header, netlist, ports):
-    missing = [name for name in GATES + SUPPLIES if name not in ports]
-    unknown = [name for name in ports if name not in GATES + SUPPLIES]
-    if missing or unknown:
-        raise BenchError(f"dac_array ports: missing {missing}, unknown {unknown}")
-
-    sources = [
-        "vsrc_vdd vdd 0 {vdd}",
-        "vsrc_vss vss 0 0",
-        "vsrc_vrefp vrefp 0 dc {vrefp} ac 0",
-        "vsrc_vrefn vrefn 0 dc {vrefn} ac 0",
-        "vsrc_vinp vinp 0 {vcmi}",
-        "vsrc_vinn vinn 0 {vcmi}",
-        "vsrc_vcm vcm 0 {(vrefp + vrefn) / 2}",
-        "vsrc_top_p top_p 0 dc {(vrefp + vrefn) / 2} ac 0",
-        "vsrc_top_n top_n 0 dc {(vrefp + vrefn) / 2} ac 0",
-    ] + [f"vgate_{name} {name} 0 0" for name in GATES]
-
-    omega = 2 * math.pi * FREQUENCY
-    control = []
-    for kind, group in weight_runs():
-        gates, driven = switch_states(kind, group)
-        for name in GATES:
-            control.append(f"alter vgate_{name} = {'$&vdd_level' if gates[name] else '0'}")
-        for node in ("vrefp", "vrefn", "top_p", "top_n"):
-            on = driven == node or (driven == "top" and node.startswith("top"))
-            control.append(f"alter @vsrc_{node}[acmag] = {1 if on else 0}")
-        control.append(f"alter @vsrc_top_n[acphase] = {180 if driven == 'top' else 0}")
-        control.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
-
-        # a driven top plate sources its current, and top_n is driven in antiphase
-        if kind == "parasitic":
-            names, signs = ("total_p", "total_n"), ("-", "")
-        else:
-            halves = ("ph", "nh") if kind == "h" else ("pl", "nl")
-            names = tuple(f"w_{weight_name(half, group)}" for half in halves)
-            signs = ("", "")
-        for name, sign, node in zip(names, signs, ("top_p", "top_n")):
-            control.append(f"let {name} = {sign}imag(i(vsrc_{node})) / {omega:.12e}")
-            control.append(f"print {name}")
-
-    deck = "\n".join([
-        "ottsar linearity bench, dac_array weights by ac runs",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        *sources,
-        "",
-        f"xdut {' '.join(ports)} dac_array",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set numdgt=12",
-        "let vdd_level = @vsrc_vdd[dc]",
-        *control,
-        ".endc",
-        ".end",
-        "",
-    ])
-    path.write_text(deck)
-
-
-def read_weights(log_text):
-    """Weights and top-plate parasitics in farads from the vectors that the AC runs print."""
-    found = {}
-    for match in re.finditer(r"^(w_\w+|total_[pn])\s*=\s*(\S+)\s*$", log_text, re.MULTILINE):
-        name, value = match.group(1), match.group(2)
-        if name in found:
-            raise BenchError(f"{name} printed twice")
-        try:
-            found[name] = float(value)
-        except ValueError as error:
-            raise BenchError(f"{name} = {value} is not a number") from error
-
-    weights = {}
-    for name in WEIGHT_NAMES:
-        if f"w_{name}" not in found:
-            raise BenchError(f"{name} was not measured")
-        weights[name] = found[f"w_{name}"]
-    for side in "pn":
-        if f"total_{side}" not in found:
-            raise BenchError(f"total_{side} was not measured")
-        side_sum = sum(weights[weight_name(half, group)] for half in (f"{side}h", f"{side}l")
-                       for group in GROUPS)
-        weights[f"parasitic_{side}"] = found[f"total_{side}"] - side_sum
-    return weights
 
 
 def binary_deviations(weights):
@@ -244,46 +70,27 @@ def scale_mismatch(weights, factor):
     return scaled
 
 
-def measure_weights(header, netlist, work):
-    ports = subckt_ports(Path(netlist).read_text(), "dac_array")
-    deck = work / "weights.sp"
-    write_weight_deck(deck, header, netlist, ports)
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (work / "weights.log").write_text(log)
-    if run.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        raise BenchError(f"ngspice failed (exit {run.returncode}), see {work / 'weights.log'}")
-    return read_weights(log)
-
-
-# model core
+# model
 
 def write_parameters(path, weights):
+    """The ideal parameter set with the array's weights and parasitics in place of its own."""
     missing = [name for name in PARAMETER_NAMES if name not in weights]
     if missing:
         raise BenchError(f"no value for {missing}")
-    lines = ["# dac_array weights and top-plate parasitics, farads"]
-    lines += [f"{name} {weights[name]:.12e}" for name in PARAMETER_NAMES]
-    path.write_text("\n".join(lines) + "\n")
+    values = parameters.ideal() | {name: weights[name] for name in PARAMETER_NAMES}
+    try:
+        parameters.write(path, values, ["dac_array weights at this seed; the rest is the ideal set"])
+    except parameters.ParameterError as error:
+        raise BenchError(str(error)) from None
 
 
 def read_parameters(path):
-    """Weights from a parameter file that write_parameters made."""
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if len(words) != 2 or words[0] not in PARAMETER_NAMES or words[0] in values:
-            raise BenchError(f"{path}: bad line {line!r}")
-        try:
-            values[words[0]] = float(words[1])
-        except ValueError as error:
-            raise BenchError(f"{path}: bad value in {line!r}") from error
-    missing = [name for name in PARAMETER_NAMES if name not in values]
-    if missing:
-        raise BenchError(f"{path}: no value for {missing}")
-    return values
+    """Weights and parasitics of a model parameter file."""
+    try:
+        values = parameters.read(path)
+    except (parameters.ParameterError, OSError) as error:
+        raise BenchError(str(error)) from None
+    return {name: values[name] for name in PARAMETER_NAMES}
 
 
 def read_transitions(text):
@@ -305,29 +112,20 @@ def read_transitions(text):
     return np.array([found[code] for code in range(1, CODES)])
 
 
-def simulate_model(parameters, work):
-    """Transitions of the model core with the weights of one parameter file."""
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        raise BenchError("iverilog or vvp is not installed")
-    binary = work / "linearity_tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary)]
-                           + [str(source) for source in MODEL_SOURCES],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        raise BenchError(f"iverilog failed: {build.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(binary), f"+ottsar_model_parameters={parameters}"],
-                         cwd=work, capture_output=True, text=True)
-    output = run.stdout + run.stderr
-    (work / "model.log").write_text(output)
-    if run.returncode != 0 or "FATAL" in output:
-        raise BenchError(f"the model failed (exit {run.returncode}), see {work / 'model.log'}")
-    return read_transitions(run.stdout)
+def simulate_model(parameter_file, work):
+    """Transitions of the model, noise off, with one parameter file."""
+    try:
+        binary = model_run.build(work, MODEL_SOURCES, "linearity_tb.vvp")
+        output = model_run.simulate(binary, parameter_file, work, ["+ottsar_model_noise=0"])
+    except model_run.ModelError as error:
+        raise BenchError(str(error)) from None
+    return read_transitions(output)
 
 
 def run_model(weights, work):
-    parameters = work / "ottsar_model.params"
-    write_parameters(parameters, weights)
-    return simulate_model(parameters, work)
+    parameter_file = work / "ottsar_model.params"
+    write_parameters(parameter_file, weights)
+    return simulate_model(parameter_file, work)
 
 
 # figures
@@ -387,7 +185,7 @@ def main():
         if args.parameters:
             weights = read_parameters(args.parameters)
         else:
-            weights = measure_weights(args.header, args.netlist, work)
+            weights = block_runs.measure_weights(args.header, args.netlist, work)
         deviations = binary_deviations(weights)
         spread = unit_spread(weights)
         if args.mismatch_scale != 1.0:
@@ -398,14 +196,15 @@ def main():
         dnl_code, dnl_worst = largest(dnl)
         inl_code, inl_worst = largest(inl)
         _, fit_worst = largest(best_fit_inl(transitions))
-    except BenchError as error:
+    except (BenchError, block_runs.BlockRunError) as error:
         sys.exit(f"linearity: {error}")
 
     if args.parameters or args.mismatch_scale != 1.0:
         print(f"# estimate: weights of {args.parameters or 'this seed'}, "
               f"errors scaled by {args.mismatch_scale:g}")
     else:
-        print("# model core with the dac_array weights measured at this seed")
+        print("# model with the dac_array weights measured at this seed, noise off")
+    print("# offset, bit periods and settling are the ideal set's, which leave DNL and INL to the weights")
     for deviation in deviations:
         print(f"# not binary: {deviation}")
     print(f"# unit spread {100 * spread:.3f} % from the group errors, before any scaling")

@@ -6,7 +6,10 @@ module ottsar_model #(
   parameter real   VREFN          = 0.525,
   parameter real   VCM            = 0.9,
   parameter real   DRIVE_DELAY    = 1.0,
-  parameter real   BIT_PERIOD     = 15.0
+  // a positive value replaces the tbit table at every code
+  parameter real   BIT_PERIOD     = 0.0,
+  parameter real   CONTROL_DELAY  = 1.0,
+  parameter int    SEED           = 1
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -20,12 +23,25 @@ module ottsar_model #(
 
   localparam int BITS  = 9;
   localparam int DUMMY = BITS;
+  localparam int CODES = 16;
   localparam int PH = 0, PL = 1, NH = 2, NL = 3;
+
+  localparam int PARASITIC_P = 0, PARASITIC_N = 1, OFFSET = 2, NOISE = 3, RECOVERY = 4,
+                 DAC_TAU = 5, TEMPERATURE = 6, SCALARS = 7;
+
+  localparam real BOLTZMANN = 1.380649e-23;
+  // the comparator bench's recovery criterion: a 0.375 V step, then a 0.25 LSB residue
+  localparam real RECOVERY_STEP    = 0.375;
+  localparam real RECOVERY_RESIDUE = 0.37e-3;
+  // $dist_normal draws integers, so a unit normal is drawn in millionths
+  localparam int  NORMAL_SCALE = 1000000;
 
   logic       ckb;
   logic       dec;
   logic [8:0] up;
   logic [8:0] dn;
+  logic [8:0] up_driven;
+  logic [8:0] dn_driven;
   logic       ring_en;
   logic       track_req;
   logic       drive;
@@ -39,11 +55,30 @@ module ottsar_model #(
   real total_n;
   real switched [0:3][0:511];
 
+  // comparator, delay line and dac, in volts and ns
+  real comparator_offset;
+  real comparator_noise;
+  real recovery_tau;
+  real tbit [0:CODES-1];
+  real dac_tau;
+  real temperature;
+
+  int  noise_seed;
+  bit  noise_on;
+
   real vinp_held;
   real vinn_held;
+  real sampled_noise_p;
+  real sampled_noise_n;
   real top_p;
   real top_n;
   real comparator_input;
+
+  // settling segment: dac and preamplifier levels at segment_start, heading for segment_target
+  real segment_start;
+  real segment_dac;
+  real segment_preamp;
+  real segment_target;
 
   sar_ctrl controller (
     .clk,
@@ -61,10 +96,11 @@ module ottsar_model #(
   );
 
   // parameter file
-  // One name and value a line, in farads: ph8 to ph0 and ph_dummy for each half (ph, pl,
-  // nh, nl), then parasitic_p and parasitic_n. Lines starting with # are comments. The
-  // simulation stops on a missing file, an unknown, repeated or missing name, or a value
-  // that is not a capacitance.
+  // One name and value a line, in SI units: ph8 to ph0 and ph_dummy for each half (ph, pl,
+  // nh, nl), parasitic_p and parasitic_n, comparator_offset, comparator_noise,
+  // comparator_recovery, tbit0 to tbit15, dac_tau and temperature. Lines starting with # are
+  // comments. The simulation stops on a missing file, an unknown, repeated or missing name,
+  // or a value outside its range.
 
   // if chains, because Icarus compiles a case on strings wrongly
   function automatic int half_index(input string prefix);
@@ -87,19 +123,66 @@ module ottsar_model #(
     return suffix[0] - "0";
   endfunction
 
+  function automatic int scalar_index(input string name);
+    if (name == "parasitic_p")
+      return PARASITIC_P;
+    if (name == "parasitic_n")
+      return PARASITIC_N;
+    if (name == "comparator_offset")
+      return OFFSET;
+    if (name == "comparator_noise")
+      return NOISE;
+    if (name == "comparator_recovery")
+      return RECOVERY;
+    if (name == "dac_tau")
+      return DAC_TAU;
+    if (name == "temperature")
+      return TEMPERATURE;
+    return -1;
+  endfunction
+
+  function automatic int tbit_index(input string name);
+    int number;
+    if (name.len() < 5 || name.len() > 6 || name.substr(0, 3) != "tbit")
+      return -1;
+    number = 0;
+    for (int i = 4; i < name.len(); i++) begin
+      if (name[i] < "0" || name[i] > "9")
+        return -1;
+      number = 10 * number + (name[i] - "0");
+    end
+    if (name.len() == 6 && name[4] == "0")
+      return -1;
+    return number < CODES ? number : -1;
+  endfunction
+
+  function automatic bit scalar_in_range(input int index, input real value);
+    case (index)
+      PARASITIC_P, PARASITIC_N: return value >= 0.0 && value < 1e-9;
+      OFFSET:                   return value >= -0.1 && value < 0.1;
+      NOISE:                    return value >= 0.0 && value < 0.1;
+      RECOVERY, DAC_TAU:        return value >= 0.0 && value < 1e-6;
+      TEMPERATURE:              return value >= 0.0 && value < 1000.0;
+      default:                  return 1'b0;
+    endcase
+  endfunction
+
   initial begin : load_parameters
     string file;
     string line;
     string name;
     string extra;
     real   value;
+    real   scalar [0:SCALARS-1];
     int    fd;
     int    count;
     int    line_number;
     int    half;
     int    group;
+    int    index;
     bit    seen [0:3][0:DUMMY];
-    bit    seen_parasitic [0:1];
+    bit    seen_scalar [0:SCALARS-1];
+    bit    seen_tbit [0:CODES-1];
 
     if (!$value$plusargs("ottsar_model_parameters=%s", file))
       file = PARAMETER_FILE;
@@ -110,26 +193,38 @@ module ottsar_model #(
     for (int h = 0; h < 4; h++)
       for (int g = 0; g <= DUMMY; g++)
         seen[h][g] = 1'b0;
-    seen_parasitic[0] = 1'b0;
-    seen_parasitic[1] = 1'b0;
+    for (int i = 0; i < SCALARS; i++)
+      seen_scalar[i] = 1'b0;
+    for (int i = 0; i < CODES; i++)
+      seen_tbit[i] = 1'b0;
     line_number = 0;
     while ($fgets(line, fd)) begin
       line_number++;
       count = $sscanf(line, "%s %f %s", name, value, extra);
       if (count <= 0 || name.substr(0, 0) == "#")
         continue;
-      if (count != 2 || !(value >= 0.0 && value < 1.0))
+      if (count != 2 || value != value)
         $fatal(1, "ottsar_model: %s line %0d is not `name value`: %s", file, line_number, line);
 
-      if (name == "parasitic_p" || name == "parasitic_n") begin
-        half = name == "parasitic_p" ? 0 : 1;
-        if (seen_parasitic[half])
+      index = scalar_index(name);
+      if (index >= 0) begin
+        if (seen_scalar[index])
           $fatal(1, "ottsar_model: %s line %0d repeats %s", file, line_number, name);
-        seen_parasitic[half] = 1'b1;
-        if (half == 0)
-          parasitic_p = value;
-        else
-          parasitic_n = value;
+        if (!scalar_in_range(index, value))
+          $fatal(1, "ottsar_model: %s line %0d gives %s an impossible value", file, line_number, name);
+        seen_scalar[index] = 1'b1;
+        scalar[index] = value;
+        continue;
+      end
+
+      index = tbit_index(name);
+      if (index >= 0) begin
+        if (seen_tbit[index])
+          $fatal(1, "ottsar_model: %s line %0d repeats %s", file, line_number, name);
+        if (!(value > 0.0 && value < 1e-6))
+          $fatal(1, "ottsar_model: %s line %0d gives %s an impossible period", file, line_number, name);
+        seen_tbit[index] = 1'b1;
+        tbit[index] = 1e9 * value;
         continue;
       end
 
@@ -139,7 +234,7 @@ module ottsar_model #(
         $fatal(1, "ottsar_model: %s line %0d has an unknown name %s", file, line_number, name);
       if (seen[half][group])
         $fatal(1, "ottsar_model: %s line %0d repeats %s", file, line_number, name);
-      if (value <= 0.0)
+      if (!(value > 0.0 && value < 1e-9))
         $fatal(1, "ottsar_model: %s line %0d gives %s no capacitance", file, line_number, name);
       seen[half][group] = 1'b1;
       weight[half][group] = value;
@@ -150,8 +245,20 @@ module ottsar_model #(
       for (int g = 0; g <= DUMMY; g++)
         if (!seen[h][g])
           $fatal(1, "ottsar_model: %s lacks group %0d of half %0d", file, g, h);
-    if (!seen_parasitic[0] || !seen_parasitic[1])
-      $fatal(1, "ottsar_model: %s lacks a top-plate parasitic", file);
+    for (int i = 0; i < SCALARS; i++)
+      if (!seen_scalar[i])
+        $fatal(1, "ottsar_model: %s lacks scalar parameter %0d", file, i);
+    for (int i = 0; i < CODES; i++)
+      if (!seen_tbit[i])
+        $fatal(1, "ottsar_model: %s lacks tbit%0d", file, i);
+
+    parasitic_p       = scalar[PARASITIC_P];
+    parasitic_n       = scalar[PARASITIC_N];
+    comparator_offset = scalar[OFFSET];
+    comparator_noise  = scalar[NOISE];
+    recovery_tau      = 1e9 * scalar[RECOVERY] / $ln(RECOVERY_STEP / RECOVERY_RESIDUE);
+    dac_tau           = 1e9 * scalar[DAC_TAU];
+    temperature       = scalar[TEMPERATURE];
 
     // switching tables
     for (int h = 0; h < 4; h++) begin
@@ -169,10 +276,27 @@ module ottsar_model #(
     total_n = sum_of[NH] + sum_of[NL] + parasitic_n;
   end
 
+  // noise source
+  // +ottsar_model_noise=0 leaves out the comparator and sampling noise.
+  initial begin
+    int noise_flag;
+    if (!$value$plusargs("ottsar_model_seed=%d", noise_seed))
+      noise_seed = SEED;
+    noise_on = !$value$plusargs("ottsar_model_noise=%d", noise_flag) || noise_flag != 0;
+  end
+
+  function automatic real unit_normal();
+    return noise_on ? real'($dist_normal(noise_seed, 0, NORMAL_SCALE)) / NORMAL_SCALE : 0.0;
+  endfunction
+
   // sampling
+  // Track_top opens on the rising edge and leaves each top plate with the kT/C noise of its
+  // whole capacitance.
   always @(posedge clk) begin
-    vinp_held <= vinp;
-    vinn_held <= vinn;
+    vinp_held       <= vinp;
+    vinn_held       <= vinn;
+    sampled_noise_p <= $sqrt(BOLTZMANN * temperature / total_p) * unit_normal();
+    sampled_noise_n <= $sqrt(BOLTZMANN * temperature / total_n) * unit_normal();
   end
 
   // phases
@@ -180,39 +304,104 @@ module ottsar_model #(
 
   // bit clock
   // The ring first rises half a bit after it is enabled and always completes a high phase.
-  always begin
+  function automatic real bit_period();
+    return BIT_PERIOD > 0.0 ? BIT_PERIOD : tbit[code];
+  endfunction
+
+  always begin : ring
+    real period;
     ckb = 1'b0;
     wait (ring_en && drive);
-    #(BIT_PERIOD / 2);
+    period = bit_period();
+    #(period / 2);
     if (ring_en && drive) begin
       ckb = 1'b1;
-      #(BIT_PERIOD / 2);
+      #(period / 2);
     end
   end
 
   // dac
+  // up and dn reach the driver CONTROL_DELAY after the controller sets them, as through the
+  // controller's clock-to-output delay.
+  always @(up)
+    up_driven <= #(CONTROL_DELAY) up;
+  always @(dn)
+    dn_driven <= #(CONTROL_DELAY) dn;
+
   // Charge conservation on each top plate, which sampled vcm while its H half sampled the
   // input and its L half and the H dummy sampled vcm. Conversion starts with every H plate
   // on vrefp and every L plate on vrefn, and the parasitic goes to ground. switched[half][pattern] is the
   // capacitance of the groups that a pattern of up or dn has moved, tabulated once the
   // weights are read, because a loop over the groups at every step makes Icarus slow.
+  // These are the settled levels.
   assign top_p = !drive ? VCM
-                        : VCM + ((sum_of[PH] - weight[PH][DUMMY]) * (VREFP - vinp_held)
-                                 + weight[PH][DUMMY] * (VREFP - VCM) + sum_of[PL] * (VREFN - VCM)
-                                 + (VREFP - VREFN) * (switched[PL][up] - switched[PH][dn])) / total_p;
+                        : VCM + sampled_noise_p
+                          + ((sum_of[PH] - weight[PH][DUMMY]) * (VREFP - vinp_held)
+                             + weight[PH][DUMMY] * (VREFP - VCM) + sum_of[PL] * (VREFN - VCM)
+                             + (VREFP - VREFN) * (switched[PL][up_driven] - switched[PH][dn_driven])) / total_p;
   assign top_n = !drive ? VCM
-                        : VCM + ((sum_of[NH] - weight[NH][DUMMY]) * (VREFP - vinn_held)
-                                 + weight[NH][DUMMY] * (VREFP - VCM) + sum_of[NL] * (VREFN - VCM)
-                                 + (VREFP - VREFN) * (switched[NL][dn] - switched[NH][up])) / total_n;
+                        : VCM + sampled_noise_n
+                          + ((sum_of[NH] - weight[NH][DUMMY]) * (VREFP - vinn_held)
+                             + weight[NH][DUMMY] * (VREFP - VCM) + sum_of[NL] * (VREFN - VCM)
+                             + (VREFP - VREFN) * (switched[NL][dn_driven] - switched[NH][up_driven])) / total_n;
 
-  // comparator
-  // inp is top_n and inn is top_p. The latch holds the decision until the next rising edge.
+  // inp is top_n and inn is top_p
   assign comparator_input = top_n - top_p;
 
+  // settling
+  // Each step of the settled level starts a segment. The array moves towards it with
+  // dac_tau, and the preamplifier follows the array with recovery_tau, which the comparator
+  // bench's recovery fixes: a 0.375 V step decays to 0.25 LSB in comparator_recovery.
+  function automatic real decay(input real elapsed, input real tau);
+    if (tau <= 0.0)
+      return elapsed > 0.0 ? 0.0 : 1.0;
+    return $exp(-elapsed / tau);
+  endfunction
+
+  function automatic real dac_level(input real now);
+    return segment_target + (segment_dac - segment_target) * decay(now - segment_start, dac_tau);
+  endfunction
+
+  function automatic real preamp_level(input real now);
+    real elapsed;
+    real step;
+    real lagged;
+    elapsed = now - segment_start;
+    step    = segment_dac - segment_target;
+    if (recovery_tau <= 0.0)
+      return dac_level(now);
+    if (dac_tau <= 0.0)
+      return segment_target + (segment_preamp - segment_target) * decay(elapsed, recovery_tau);
+    if (dac_tau - recovery_tau < 1e-6 * recovery_tau && recovery_tau - dac_tau < 1e-6 * recovery_tau)
+      return segment_target + (segment_preamp - segment_target + step * elapsed / recovery_tau)
+                              * decay(elapsed, recovery_tau);
+    lagged = step * dac_tau / (dac_tau - recovery_tau);
+    return segment_target + lagged * decay(elapsed, dac_tau)
+                          + (segment_preamp - segment_target - lagged) * decay(elapsed, recovery_tau);
+  endfunction
+
+  initial begin
+    segment_start  = 0.0;
+    segment_dac    = 0.0;
+    segment_preamp = 0.0;
+    segment_target = 0.0;
+  end
+
+  always @(comparator_input) begin : new_segment
+    real now;
+    now            = $realtime;
+    segment_preamp = preamp_level(now);
+    segment_dac    = dac_level(now);
+    segment_start  = now;
+    segment_target = comparator_input;
+  end
+
+  // comparator
+  // The latch holds the decision until the next rising edge.
   always @(posedge ckb or negedge rst_n)
     if (!rst_n)
       dec <= 1'b0;
     else
-      dec <= comparator_input > 0.0;
+      dec <= preamp_level($realtime) - comparator_offset + comparator_noise * unit_normal() > 0.0;
 
 endmodule

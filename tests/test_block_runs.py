@@ -1,0 +1,309 @@
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from scripts import block_runs as runs
+from scripts import model_parameters as parameters
+
+UNIT = 2.65e-15
+
+
+def ideal_weights(parasitic_p=21e-15, parasitic_n=21e-15):
+    weights = {runs.weight_name(half, group): runs.UNITS[group] * UNIT
+               for half in runs.HALVES for group in runs.GROUPS}
+    weights["parasitic_p"] = parasitic_p
+    weights["parasitic_n"] = parasitic_n
+    return weights
+
+
+def need_tool(name):
+    if shutil.which(name) is None:
+        pytest.fail(f"{name} is not installed")
+
+
+# array ports
+
+def test_subckt_ports_joins_continuation_lines():
+    text = """* other
+.subckt other a b
+.ends other
+.SUBCKT dac_array top_p top_n
++ vinp VINN
++ vdd vss w=1
+xa top_p vdd other
+.ends dac_array
+"""
+    assert runs.subckt_ports(text, "dac_array") == ["top_p", "top_n", "vinp", "vinn", "vdd", "vss"]
+
+
+def test_subckt_ports_fails_without_the_subckt():
+    with pytest.raises(runs.BlockRunError):
+        runs.subckt_ports(".subckt dac_half top\n.ends\n", "dac_array")
+
+
+# switch states of the ac runs
+
+def plate_connections(gates):
+    """Nodes that each plate reaches through an on switch, as dac_array wires them."""
+    connections = {}
+    for half in runs.HALVES:
+        input_gate = {"ph": "gate_p", "nh": "gate_n"}.get(half, "gate_l")
+        input_node = {"ph": "vinp", "nh": "vinn"}.get(half, "vcm")
+        for group in runs.GROUPS:
+            reached = []
+            if gates[input_gate]:
+                reached.append(input_node)
+            if group == "dummy":
+                if half.endswith("h") and not gates["rp_dum"]:
+                    reached.append("vrefp")
+                if half.endswith("l") and gates["rn_dum"]:
+                    reached.append("vrefn")
+            else:
+                if not gates[f"rp_{half}{group}"]:
+                    reached.append("vrefp")
+                if gates[f"rn_{half}{group}"]:
+                    reached.append("vrefn")
+            connections[(half, group)] = reached
+    return connections
+
+
+@pytest.mark.parametrize("kind, group", runs.weight_runs())
+def test_each_run_drives_one_group_a_side(kind, group):
+    gates, driven = runs.switch_states(kind, group)
+    connections = plate_connections(gates)
+    for plate, reached in connections.items():
+        assert len(reached) == 1, f"{plate} reaches {reached}"
+    assert not gates["gate_cm"]
+    if kind == "parasitic":
+        assert driven == "top"
+        return
+    on_driven = sorted(plate for plate, reached in connections.items() if reached == [driven])
+    halves = ("ph", "nh") if kind == "h" else ("pl", "nl")
+    assert on_driven == sorted((half, group) for half in halves)
+
+
+def test_runs_cover_every_group_once():
+    names = []
+    for kind, group in runs.weight_runs():
+        if kind != "parasitic":
+            halves = ("ph", "nh") if kind == "h" else ("pl", "nl")
+            names += [runs.weight_name(half, group) for half in halves]
+    assert sorted(names) == sorted(runs.WEIGHT_NAMES)
+
+
+# weight measurement on an array of ideal parts with known values
+
+def ideal_array(capacitance, top_p, top_n):
+    """dac_array with the real ports, ideal switches and the given group capacitances."""
+    ports = runs.subckt_ports((runs.ROOT / "cells" / "dac_array.spice").read_text(), "dac_array")
+    lines = [".model switch_on_high sw(vt=0.9 vh=0.1 ron=100 roff=1e12)",
+             f".subckt dac_array {' '.join(ports)}"]
+    for half in runs.HALVES:
+        top = "top_p" if half.startswith("p") else "top_n"
+        input_node = {"ph": "vinp", "nh": "vinn"}.get(half, "vcm")
+        input_gate = {"ph": "gate_p", "nh": "gate_n"}.get(half, "gate_l")
+        for group in runs.GROUPS:
+            name = runs.weight_name(half, group)
+            bottom = f"bottom_{name}"
+            lines.append(f"c_{name} {top} {bottom} {capacitance[name]:.9e}")
+            lines.append(f"s_in_{name} {bottom} {input_node} {input_gate} vss switch_on_high")
+            if group == "dummy":
+                if half.endswith("h"):
+                    lines.append(f"s_p_{name} {bottom} vrefp vdd rp_dum switch_on_high")
+                else:
+                    lines.append(f"s_n_{name} {bottom} vrefn rn_dum vss switch_on_high")
+            else:
+                lines.append(f"s_p_{name} {bottom} vrefp vdd rp_{half}{group} switch_on_high")
+                lines.append(f"s_n_{name} {bottom} vrefn rn_{half}{group} vss switch_on_high")
+    lines += [f"c_top_p top_p vss {top_p}", f"c_top_n top_n vss {top_n}",
+              "s_short top_p top_n gate_cm vss switch_on_high",
+              ".ends dac_array", ""]
+    return "\n".join(lines)
+
+
+def test_weights_of_a_known_array(tmp_path):
+    need_tool("ngspice")
+    capacitance = {}
+    for index, name in enumerate(runs.WEIGHT_NAMES):
+        group = name[2:].lstrip("_") or "dummy"
+        capacitance[name] = runs.UNITS[group] * UNIT * (1 + 0.003 * index)
+    netlist = tmp_path / "array.spice"
+    netlist.write_text(ideal_array(capacitance, "17f", "23f"))
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8 vrefp=1.275 vrefn=0.525 vcmi=0.9\n")
+
+    weights = runs.measure_weights(header, netlist, tmp_path)
+    for name, value in capacitance.items():
+        assert weights[name] == pytest.approx(value, rel=1e-5), name
+    assert weights["parasitic_p"] == pytest.approx(17e-15, abs=1e-18)
+    assert weights["parasitic_n"] == pytest.approx(23e-15, abs=1e-18)
+
+
+def test_weight_deck_refuses_unknown_ports(tmp_path):
+    ports = runs.GATES + runs.SUPPLIES + ["substrate"]
+    with pytest.raises(runs.BlockRunError):
+        runs.write_weight_deck(tmp_path / "deck.sp", "h", "n", ports)
+    with pytest.raises(runs.BlockRunError):
+        runs.write_weight_deck(tmp_path / "deck.sp", "h", "n", ports[1:-1])
+
+
+def printed(weights, totals):
+    lines = [f"w_{name} = {value:.12e}" for name, value in weights.items()]
+    lines += [f"total_{side} = {value:.12e}" for side, value in totals.items()]
+    return "\n".join(lines) + "\n"
+
+
+def test_read_weights_takes_the_parasitic_as_the_rest_of_the_total():
+    weights = {name: value for name, value in ideal_weights().items()
+               if not name.startswith("parasitic")}
+    side = 2 * 512 * UNIT
+    result = runs.read_weights(printed(weights, {"p": side + 15e-15, "n": side + 30e-15}))
+    assert result["ph8"] == pytest.approx(256 * UNIT)
+    assert result["parasitic_p"] == pytest.approx(15e-15, rel=1e-6)
+    assert result["parasitic_n"] == pytest.approx(30e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "repeated", "no total"])
+def test_read_weights_fails_on_a_bad_log(damage):
+    weights = {name: value for name, value in ideal_weights().items()
+               if not name.startswith("parasitic")}
+    text = printed(weights, {"p": 3e-12, "n": 3e-12})
+    if damage == "missing":
+        text = text.replace("w_nl3 =", "w_nl3_lost =")
+    elif damage == "garbled":
+        text = text.replace(f"w_pl0 = {UNIT:.12e}", "w_pl0 = 2.6x-15")
+    elif damage == "repeated":
+        text += f"w_ph2 = {4 * UNIT:.12e}\n"
+    else:
+        text = text.replace("total_n", "total_q")
+    with pytest.raises(runs.BlockRunError):
+        runs.read_weights(text)
+
+
+
+# comparator figures
+
+COMPARATOR_LOG = """offset search
+offset_mv = -0.0153
+estimate: preamplifier noise over its bandwidth, plus latch noise over its integration window
+recovery_ns = 2.0672
+decision_ns = 0.348
+noise_mv = 0.3236
+"""
+
+
+def test_read_comparator_converts_to_si_units():
+    values = runs.read_comparator(COMPARATOR_LOG)
+    assert values["comparator_offset"] == pytest.approx(-15.3e-6)
+    assert values["comparator_noise"] == pytest.approx(0.3236e-3)
+    assert values["comparator_recovery"] == pytest.approx(2.0672e-9)
+
+
+@pytest.mark.parametrize("damage", [
+    ("noise_mv = 0.3236", "noise_mv = 0.32.36"),
+    ("offset_mv = -0.0153\n", ""),
+    ("recovery_ns = 2.0672", "recovery_ns = 2.0672\nrecovery_ns = 2.1"),
+    ("recovery_ns = 2.0672", "recovery_ns = nan"),
+    ("recovery_ns = 2.0672", "recovery_ns = -1"),
+])
+def test_read_comparator_fails_on_a_bad_log(damage):
+    with pytest.raises(runs.BlockRunError):
+        runs.read_comparator(COMPARATOR_LOG.replace(*damage))
+
+
+def test_comparator_deck_keeps_the_bench_after_the_includes(tmp_path):
+    runs.write_comparator_deck(tmp_path / "deck.sp", "/h/header.spice", "/n/cells.spice")
+    lines = (tmp_path / "deck.sp").read_text().splitlines()
+    bench = runs.COMPARATOR_DECK.read_text().splitlines()
+    assert lines[0] == bench[0]
+    assert lines[1:3] == [".include /h/header.spice", ".include /n/cells.spice"]
+    assert lines[3:] == bench[1:]
+
+
+# delay line figures
+
+def delay_log(periods):
+    return "".join(f"tbit_at_code {code} {period:.5E}\n" for code, period in enumerate(periods))
+
+
+def test_read_delay_gives_every_code_in_order():
+    periods = [9e-9 + 0.75e-9 * code for code in range(16)]
+    lines = delay_log(periods).splitlines(keepends=True)
+    text = "ngspice line\n" + "".join(lines[::-1])
+    values = runs.read_delay(text)
+    assert [values[name] for name in parameters.DELAY_NAMES] == pytest.approx(periods)
+
+
+@pytest.mark.parametrize("damage", ["missing", "repeated", "garbled", "no period", "code 16"])
+def test_read_delay_fails_on_a_bad_log(damage):
+    periods = [9e-9 + 0.75e-9 * code for code in range(16)]
+    text = delay_log(periods)
+    if damage == "missing":
+        text = text.replace("tbit_at_code 7 ", "# tbit_at_code 7 ")
+    elif damage == "repeated":
+        text += "tbit_at_code 3 1.2E-08\n"
+    elif damage == "garbled":
+        text = text.replace("tbit_at_code 9 ", "tbit_at_code 9 x")
+    elif damage == "no period":
+        text = text.replace(f"tbit_at_code 4 {periods[4]:.5E}", "tbit_at_code 4 -1")
+    else:
+        text = text.replace("tbit_at_code 15 ", "tbit_at_code 16 ")
+    with pytest.raises(runs.BlockRunError):
+        runs.read_delay(text)
+
+
+# dac settling
+
+def exponential_step(tau, step, edge=runs.STEP_EDGE, stop=runs.STEP_STOP, level=0.02):
+    time = np.arange(0, stop, 0.01e-9)
+    after = np.clip(time - edge, 0, None)
+    return time, level + step * (1 - np.exp(-after / tau))
+
+
+@pytest.mark.parametrize("tau, step", [(0.6e-9, 0.37), (0.9e-9, 0.37), (0.6e-9, -0.37),
+                                       (0.3e-9, 0.05)])
+def test_settling_tau_of_an_exponential(tau, step):
+    time, wave = exponential_step(tau, step)
+    found, size = runs.settling_tau(time, wave)
+    assert found == pytest.approx(tau, rel=0.01)
+    assert size == pytest.approx(abs(step), rel=1e-3)
+
+
+def test_settling_tau_counts_a_delay_into_the_constant():
+    time, wave = exponential_step(0.6e-9, 0.37, edge=runs.STEP_EDGE + 0.5e-9)
+    found, _ = runs.settling_tau(time, wave)
+    settle = 0.6e-9 * math.log(0.37 / runs.SETTLED_V) + 0.5e-9
+    assert found == pytest.approx(settle / math.log(0.37 / runs.SETTLED_V), rel=0.01)
+
+
+@pytest.mark.parametrize("damage", ["slow", "small", "short", "nan", "mismatched"])
+def test_settling_tau_fails_on_a_bad_step(damage):
+    time, wave = exponential_step(0.6e-9, 0.37)
+    if damage == "slow":
+        time, wave = exponential_step(3e-9, 0.37)
+    elif damage == "small":
+        time, wave = exponential_step(0.6e-9, 2e-3)
+    elif damage == "short":
+        keep = time < runs.STEP_EDGE + 2e-9
+        time, wave = time[keep], wave[keep]
+    elif damage == "nan":
+        wave[500] = np.nan
+    else:
+        wave = wave[:-1]
+    with pytest.raises(runs.BlockRunError):
+        runs.settling_tau(time, wave)
+
+
+def test_printed_figures_needs_each_name_once():
+    assert runs.printed_figures("a = 1\nb = 2e-3\nc = x\n", ["a", "b"]) == {"a": 1.0, "b": 2e-3}
+    with pytest.raises(runs.BlockRunError):
+        runs.printed_figures("a = 1\n", ["a", "b"])
+    with pytest.raises(runs.BlockRunError):
+        runs.printed_figures("a = 1\na = 1\nb = 2\n", ["a", "b"])
+
+
+def test_block_runs_refuse_a_temperature_outside_any_corner(tmp_path):
+    with pytest.raises(runs.BlockRunError):
+        runs.model_parameters("header", "netlist", tmp_path, 300.0)
