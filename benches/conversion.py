@@ -17,6 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from scripts import adc_measure as measure  # noqa: E402
+from scripts import block_runs  # noqa: E402
+from scripts import model_parameters  # noqa: E402
+from scripts import model_run  # noqa: E402
 from scripts import sampling_measure as held  # noqa: E402
 from scripts.spice_raw import read_raw, signal  # noqa: E402
 
@@ -220,6 +223,38 @@ def figures(raw, vdd, vrefp, vrefn, schedule, first_level, plates=(HIGH_PLATE, L
     return report, vdiff, codes, invalid
 
 
+# model agreement
+
+def model_inputs(schedule):
+    """Differential input of each conversion from the first edge after reset."""
+    return np.array([level for _, level in schedule])
+
+
+def model_codes(header, netlist, work, celsius, schedule, first_level):
+    """Model codes of the levels, with parameters from block runs at this corner.
+
+    Noise is left out, because the transistors' transient has none.
+    """
+    values, cpu = block_runs.model_parameters(header, netlist, work, celsius)
+    parameter_file = work / "ottsar_model.params"
+    model_parameters.write(parameter_file, values, ["block runs of the conversion bench"])
+    codes, valid, delay_code = model_run.convert(parameter_file, model_inputs(schedule), work,
+                                                 noise=False)
+    levels = slice(first_level - 1, first_level - 1 + LEVELS)
+    if codes[levels].size != LEVELS or not np.all(valid[levels]):
+        raise model_run.ModelError("the model has no valid code for every level")
+    return codes[levels], delay_code, cpu
+
+
+def model_error_lsb(model, transistor):
+    """Largest code difference between the model and the transistors, level by level."""
+    model = np.asarray(model)
+    transistor = np.asarray(transistor)
+    if model.size == 0 or model.shape != transistor.shape:
+        raise model_run.ModelError(f"{model.size} model codes for {transistor.size} levels")
+    return int(np.max(np.abs(model.astype(int) - transistor.astype(int))))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
@@ -272,6 +307,20 @@ def main():
         print(f"# level {level:+.4f} V  code {code:4d}", file=sys.stderr)
     for name, value in report.items():
         print(f"{name} = {value:.6g}")
+
+    celsius = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    try:
+        model, model_code, cpu = model_codes(args.header, args.netlist, work / "model", celsius,
+                                             schedule, first_level)
+        agreement = model_error_lsb(model, codes)
+    except (block_runs.BlockRunError, model_parameters.ParameterError, model_run.ModelError,
+            OSError) as error:
+        sys.exit(f"conversion: model: {error}")
+    for level, transistor, modelled in zip(vdiff, codes, model):
+        print(f"# level {level:+.4f} V  transistor {transistor:4d}  model {modelled:4d}", file=sys.stderr)
+    print(f"# model without noise, delay code {model_code}, block runs "
+          + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in cpu.items()))
+    print(f"model_error_lsb = {agreement}")
     if invalid:
         sys.exit(f"conversion: levels {invalid} were abandoned (valid low)")
 
