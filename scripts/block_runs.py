@@ -110,14 +110,20 @@ def plate_gates(gates, half, k, reference):
     gates[f"rn_{half}{k}"] = 1 if reference == "vrefn" else 0
 
 
-def switch_states(kind, group):
+def switch_states(kind, group, base=False):
     """Gate levels and the driven node for one AC run.
 
     Groups of the H halves and the L dummy are driven from vrefn, groups of the L halves
     and the H dummy from vrefp, because each dummy has a switch to one reference only.
-    Every other plate of the measured halves sits on the quiet reference, and the other
-    halves sit on vin or vcm through their input switches, so that only the selected
-    group of each side carries AC current into its top plate.
+    Every other plate sits on the quiet reference, as it would during a conversion, so
+    that only the selected group of each side carries AC current into its top plate. A
+    dummy that cannot reach the quiet reference is left open. The base run leaves the
+    group on the quiet reference, or a dummy open, so that it takes the current that
+    reaches the top plate by other paths.
+
+    The input and vcm switches stay off, because with a plain vdd on their gates they
+    hold a plate only weakly at the slow corner, and the plate then passes on what its
+    wiring picks up from the driven group.
     """
     gates = {name: 0 for name in GATES}
     if kind == "parasitic":
@@ -131,29 +137,24 @@ def switch_states(kind, group):
         return gates, "top"
 
     high = kind == "h"
-    measured, parked = (("ph", "nh"), ("pl", "nl")) if high else (("pl", "nl"), ("ph", "nh"))
+    measured = ("ph", "nh") if high else ("pl", "nl")
     if group == "dummy":
         driven = "vrefp" if high else "vrefn"
     else:
         driven = "vrefn" if high else "vrefp"
     quiet = "vrefp" if driven == "vrefn" else "vrefn"
 
-    for half in measured:
+    for half in HALVES:
         for k in range(BITS):
-            plate_gates(gates, half, k, driven if str(k) == group else quiet)
-    for half in parked:
-        for k in range(BITS):
-            plate_gates(gates, half, k, "neither")
+            selected = half in measured and str(k) == group and not base
+            plate_gates(gates, half, k, driven if selected else quiet)
 
-    dummy_driven = group == "dummy"
-    if high:
-        gates["gate_l"] = 1
-        gates["rp_dum"] = 0 if dummy_driven or quiet == "vrefp" else 1
-    else:
-        gates["gate_p"] = 1
-        gates["gate_n"] = 1
-        gates["rp_dum"] = 1
-        gates["rn_dum"] = 1 if dummy_driven or quiet == "vrefn" else 0
+    dummy_run = group == "dummy"
+    high_dummy = (driven if high and dummy_run else quiet) == "vrefp" and not (high and dummy_run and base)
+    low_dummy = (driven if not high and dummy_run else quiet) == "vrefn" and not (
+        not high and dummy_run and base)
+    gates["rp_dum"] = 0 if high_dummy else 1
+    gates["rn_dum"] = 1 if low_dummy else 0
     return gates, driven
 
 
@@ -183,25 +184,27 @@ def write_weight_deck(path, header, netlist, ports):
     omega = 2 * math.pi * FREQUENCY
     control = []
     for kind, group in weight_runs():
-        gates, driven = switch_states(kind, group)
-        for name in GATES:
-            control.append(f"alter vgate_{name} = {'$&vdd_level' if gates[name] else '0'}")
-        for node in ("vrefp", "vrefn", "top_p", "top_n"):
-            on = driven == node or (driven == "top" and node.startswith("top"))
-            control.append(f"alter @vsrc_{node}[acmag] = {1 if on else 0}")
-        control.append(f"alter @vsrc_top_n[acphase] = {180 if driven == 'top' else 0}")
-        control.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+        for base in (False, True) if kind != "parasitic" else (False,):
+            gates, driven = switch_states(kind, group, base)
+            for name in GATES:
+                control.append(f"alter vgate_{name} = {'$&vdd_level' if gates[name] else '0'}")
+            for node in ("vrefp", "vrefn", "top_p", "top_n"):
+                on = driven == node or (driven == "top" and node.startswith("top"))
+                control.append(f"alter @vsrc_{node}[acmag] = {1 if on else 0}")
+            control.append(f"alter @vsrc_top_n[acphase] = {180 if driven == 'top' else 0}")
+            control.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
 
-        # a driven top plate sources its current, and top_n is driven in antiphase
-        if kind == "parasitic":
-            names, signs = ("total_p", "total_n"), ("-", "")
-        else:
-            halves = ("ph", "nh") if kind == "h" else ("pl", "nl")
-            names = tuple(f"w_{weight_name(half, group)}" for half in halves)
-            signs = ("", "")
-        for name, sign, node in zip(names, signs, ("top_p", "top_n")):
-            control.append(f"let {name} = {sign}imag(i(vsrc_{node})) / {omega:.12e}")
-            control.append(f"print {name}")
+            # a driven top plate sources its current, and top_n is driven in antiphase
+            if kind == "parasitic":
+                names, signs = ("total_p", "total_n"), ("-", "")
+            else:
+                halves = ("ph", "nh") if kind == "h" else ("pl", "nl")
+                prefix = "b" if base else "w"
+                names = tuple(f"{prefix}_{weight_name(half, group)}" for half in halves)
+                signs = ("", "")
+            for name, sign, node in zip(names, signs, ("top_p", "top_n")):
+                control.append(f"let {name} = {sign}imag(i(vsrc_{node})) / {omega:.12e}")
+                control.append(f"print {name}")
 
     deck = "\n".join([
         "ottsar block run, dac_array weights by ac runs",
@@ -225,9 +228,12 @@ def write_weight_deck(path, header, netlist, ports):
 
 
 def read_weights(log_text):
-    """Weights and top-plate parasitics in farads from the vectors that the AC runs print."""
+    """Weights and top-plate parasitics in farads from the vectors that the AC runs print.
+
+    Each weight is its run less its base run.
+    """
     found = {}
-    for match in re.finditer(r"^(w_\w+|total_[pn])\s*=\s*(\S+)\s*$", log_text, re.MULTILINE):
+    for match in re.finditer(r"^([wb]_\w+|total_[pn])\s*=\s*(\S+)\s*$", log_text, re.MULTILINE):
         name, value = match.group(1), match.group(2)
         if name in found:
             raise BlockRunError(f"{name} printed twice")
@@ -238,9 +244,9 @@ def read_weights(log_text):
 
     weights = {}
     for name in WEIGHT_NAMES:
-        if f"w_{name}" not in found:
+        if f"w_{name}" not in found or f"b_{name}" not in found:
             raise BlockRunError(f"{name} was not measured")
-        weights[name] = found[f"w_{name}"]
+        weights[name] = found[f"w_{name}"] - found[f"b_{name}"]
     for side in "pn":
         if f"total_{side}" not in found:
             raise BlockRunError(f"total_{side} was not measured")

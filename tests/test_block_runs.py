@@ -73,14 +73,17 @@ def plate_connections(gates):
 def test_each_run_drives_one_group_a_side(kind, group):
     gates, driven = runs.switch_states(kind, group)
     connections = plate_connections(gates)
+    halves = ("ph", "nh") if kind == "h" else ("pl", "nl")
     for plate, reached in connections.items():
-        assert len(reached) == 1, f"{plate} reaches {reached}"
-    assert not gates["gate_cm"]
+        if plate[1] == "dummy" and plate != (plate[0], group):
+            assert len(reached) <= 1, f"{plate} reaches {reached}"
+        else:
+            assert len(reached) == 1, f"{plate} reaches {reached}"
+    assert not any(gates[name] for name in ("gate_p", "gate_n", "gate_l", "gate_cm"))
     if kind == "parasitic":
         assert driven == "top"
         return
     on_driven = sorted(plate for plate, reached in connections.items() if reached == [driven])
-    halves = ("ph", "nh") if kind == "h" else ("pl", "nl")
     assert on_driven == sorted((half, group) for half in halves)
 
 
@@ -149,23 +152,39 @@ def test_weight_deck_refuses_unknown_ports(tmp_path):
         runs.write_weight_deck(tmp_path / "deck.sp", "h", "n", ports[1:-1])
 
 
-def printed(weights, totals):
-    lines = [f"w_{name} = {value:.12e}" for name, value in weights.items()]
+def printed(weights, totals, base=0.0):
+    lines = [f"w_{name} = {value + base:.12e}" for name, value in weights.items()]
+    lines += [f"b_{name} = {base:.12e}" for name in weights]
     lines += [f"total_{side} = {value:.12e}" for side, value in totals.items()]
     return "\n".join(lines) + "\n"
 
 
-def test_read_weights_takes_the_parasitic_as_the_rest_of_the_total():
+@pytest.mark.parametrize("base", [0.0, 1.5e-15])
+def test_read_weights_takes_the_parasitic_as_the_rest_of_the_total(base):
     weights = {name: value for name, value in ideal_weights().items()
                if not name.startswith("parasitic")}
     side = 2 * 512 * UNIT
-    result = runs.read_weights(printed(weights, {"p": side + 15e-15, "n": side + 30e-15}))
+    result = runs.read_weights(printed(weights, {"p": side + 15e-15, "n": side + 30e-15}, base))
     assert result["ph8"] == pytest.approx(256 * UNIT)
+    assert result["nl0"] == pytest.approx(UNIT)
     assert result["parasitic_p"] == pytest.approx(15e-15, rel=1e-6)
     assert result["parasitic_n"] == pytest.approx(30e-15, rel=1e-6)
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "repeated", "no total"])
+@pytest.mark.parametrize("kind, group", [run for run in runs.weight_runs() if run[0] != "parasitic"])
+def test_base_run_drives_no_group_and_moves_nothing_else(kind, group):
+    gates, driven = runs.switch_states(kind, group)
+    base, base_driven = runs.switch_states(kind, group, base=True)
+    assert base_driven == driven
+    connections = plate_connections(gates)
+    base_connections = plate_connections(base)
+    assert not [plate for plate, reached in base_connections.items() if driven in reached]
+    moved = sorted(plate for plate in connections if connections[plate] != base_connections[plate])
+    halves = ("ph", "nh") if kind == "h" else ("pl", "nl")
+    assert moved == sorted((half, group) for half in halves)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "repeated", "no base", "no total"])
 def test_read_weights_fails_on_a_bad_log(damage):
     weights = {name: value for name, value in ideal_weights().items()
                if not name.startswith("parasitic")}
@@ -176,11 +195,12 @@ def test_read_weights_fails_on_a_bad_log(damage):
         text = text.replace(f"w_pl0 = {UNIT:.12e}", "w_pl0 = 2.6x-15")
     elif damage == "repeated":
         text += f"w_ph2 = {4 * UNIT:.12e}\n"
+    elif damage == "no base":
+        text = text.replace("b_ph6 =", "b_ph6_lost =")
     else:
         text = text.replace("total_n", "total_q")
     with pytest.raises(runs.BlockRunError):
         runs.read_weights(text)
-
 
 
 # comparator figures
