@@ -27,7 +27,7 @@ module ottsar_model #(
   localparam int PH = 0, PL = 1, NH = 2, NL = 3;
 
   localparam int PARASITIC_P = 0, PARASITIC_N = 1, OFFSET = 2, NOISE = 3, RECOVERY = 4,
-                 DAC_TAU = 5, TEMPERATURE = 6, SCALARS = 7;
+                 DAC_TAU = 5, SAMPLING_OFFSET = 6, TEMPERATURE = 7, SCALARS = 8;
 
   localparam real BOLTZMANN = 1.380649e-23;
   // the comparator bench's recovery criterion: a 0.375 V step, then a 0.25 LSB residue
@@ -61,6 +61,7 @@ module ottsar_model #(
   real recovery_tau;
   real tbit [0:CODES-1];
   real dac_tau;
+  real sampling_offset;
   real temperature;
 
   int  noise_seed;
@@ -98,9 +99,9 @@ module ottsar_model #(
   // parameter file
   // One name and value a line, in SI units: ph8 to ph0 and ph_dummy for each half (ph, pl,
   // nh, nl), parasitic_p and parasitic_n, comparator_offset, comparator_noise,
-  // comparator_recovery, tbit0 to tbit15, dac_tau and temperature. Lines starting with # are
-  // comments. The simulation stops on a missing file, an unknown, repeated or missing name,
-  // or a value outside its range.
+  // comparator_recovery, tbit0 to tbit15, dac_tau, sampling_offset and temperature. Lines
+  // starting with # are comments. The simulation stops on a missing file, an unknown,
+  // repeated or missing name, or a value outside its range.
 
   // if chains, because Icarus compiles a case on strings wrongly
   function automatic int half_index(input string prefix);
@@ -136,6 +137,8 @@ module ottsar_model #(
       return RECOVERY;
     if (name == "dac_tau")
       return DAC_TAU;
+    if (name == "sampling_offset")
+      return SAMPLING_OFFSET;
     if (name == "temperature")
       return TEMPERATURE;
     return -1;
@@ -159,7 +162,7 @@ module ottsar_model #(
   function automatic bit scalar_in_range(input int index, input real value);
     case (index)
       PARASITIC_P, PARASITIC_N: return value >= 0.0 && value < 1e-9;
-      OFFSET:                   return value >= -0.1 && value < 0.1;
+      OFFSET, SAMPLING_OFFSET:  return value >= -0.1 && value < 0.1;
       NOISE:                    return value >= 0.0 && value < 0.1;
       RECOVERY, DAC_TAU:        return value >= 0.0 && value < 1e-6;
       TEMPERATURE:              return value >= 0.0 && value < 1000.0;
@@ -258,6 +261,7 @@ module ottsar_model #(
     comparator_noise  = scalar[NOISE];
     recovery_tau      = 1e9 * scalar[RECOVERY] / $ln(RECOVERY_STEP / RECOVERY_RESIDUE);
     dac_tau           = 1e9 * scalar[DAC_TAU];
+    sampling_offset   = scalar[SAMPLING_OFFSET];
     temperature       = scalar[TEMPERATURE];
 
     // switching tables
@@ -291,7 +295,8 @@ module ottsar_model #(
 
   // sampling
   // Track_top opens on the rising edge and leaves each top plate with the kT/C noise of its
-  // whole capacitance.
+  // whole capacitance. The charge that the switches leave behind splits sampling_offset
+  // between the plates.
   always @(posedge clk) begin
     vinp_held       <= vinp;
     vinn_held       <= vinn;
@@ -335,12 +340,12 @@ module ottsar_model #(
   // weights are read, because a loop over the groups at every step makes Icarus slow.
   // These are the settled levels.
   assign top_p = !drive ? VCM
-                        : VCM + sampled_noise_p
+                        : VCM + sampled_noise_p + sampling_offset / 2
                           + ((sum_of[PH] - weight[PH][DUMMY]) * (VREFP - vinp_held)
                              + weight[PH][DUMMY] * (VREFP - VCM) + sum_of[PL] * (VREFN - VCM)
                              + (VREFP - VREFN) * (switched[PL][up_driven] - switched[PH][dn_driven])) / total_p;
   assign top_n = !drive ? VCM
-                        : VCM + sampled_noise_n
+                        : VCM + sampled_noise_n - sampling_offset / 2
                           + ((sum_of[NH] - weight[NH][DUMMY]) * (VREFP - vinn_held)
                              + weight[NH][DUMMY] * (VREFP - VCM) + sum_of[NL] * (VREFN - VCM)
                              + (VREFP - VREFN) * (switched[NL][dn_driven] - switched[NH][up_driven])) / total_n;

@@ -389,13 +389,13 @@ def measure_delay(header, netlist, work):
     return read_delay(run_ngspice(deck, work, "delay_line"))
 
 
-# dac settling
+# dac settling and sampling offset
 
 def write_step_deck(path, header, netlist):
     """One bit 8 step of the array with its driver, from a zero input after sampling.
 
-    The top-plate difference is saved, so that the settling time to SETTLED_V is read from
-    the waveform.
+    The top-plate difference is saved, so that the level that sampling left and the
+    settling time to SETTLED_V are read from the waveform.
     """
     selects = [f"v{name} {name} 0 0" for name in DRIVER_PORTS[:2 * BITS] if name != "up8"]
     edge = STEP_EDGE * 1e9
@@ -488,6 +488,21 @@ def settling_tau(time, difference, edge=STEP_EDGE, settled=SETTLED_V):
     return (crossing - edge) / math.log(step / settled), step
 
 
+def sampling_offset(time, difference, edge=STEP_EDGE, settled=SETTLED_V):
+    """top_p - top_n just before the step, which sampled a zero input, once it has settled."""
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    if time.size < 10 or time.size != difference.size or not np.all(np.isfinite(difference)):
+        raise BlockRunError("the step waveform is empty or broken")
+    if not time[0] < edge - 2.1e-9:
+        raise BlockRunError("the step waveform does not start 2 ns before the edge")
+    level, earlier = np.interp([edge - 0.1e-9, edge - 2.1e-9], time, difference)
+    if abs(level - earlier) > settled / 4:
+        raise BlockRunError(f"the sampled level still moves by {(level - earlier) * 1e3:.3f} mV "
+                            "in the 2 ns before the step")
+    return float(level)
+
+
 def measure_settling(header, netlist, work):
     deck = work / "dac_step.sp"
     write_step_deck(deck, header, netlist)
@@ -499,7 +514,7 @@ def measure_settling(header, netlist, work):
     except (RawError, OSError) as error:
         raise BlockRunError(f"dac step: {error}") from None
     tau, _ = settling_tau(time, difference)
-    return {"dac_tau": tau}
+    return {"dac_tau": tau, "sampling_offset": sampling_offset(time, difference)}
 
 
 # all parameters of one corner

@@ -24,7 +24,7 @@ WEIGHT_NAMES = [weight_name(half, group) for half in HALVES for group in GROUPS]
 ARRAY_NAMES = WEIGHT_NAMES + ["parasitic_p", "parasitic_n"]
 COMPARATOR_NAMES = ["comparator_offset", "comparator_noise", "comparator_recovery"]
 DELAY_NAMES = [f"tbit{code}" for code in range(CODES)]
-SETTLING_NAMES = ["dac_tau"]
+SETTLING_NAMES = ["dac_tau", "sampling_offset"]
 NAMES = ARRAY_NAMES + COMPARATOR_NAMES + DELAY_NAMES + SETTLING_NAMES + ["temperature"]
 
 # the bounds that the model itself enforces
@@ -32,6 +32,7 @@ LIMITS = {name: (0.0, 1e-9, False) for name in WEIGHT_NAMES}
 LIMITS |= {"parasitic_p": (0.0, 1e-9, True), "parasitic_n": (0.0, 1e-9, True)}
 LIMITS |= {"comparator_offset": (-0.1, 0.1, True), "comparator_noise": (0.0, 0.1, True),
            "comparator_recovery": (0.0, 1e-6, True), "dac_tau": (0.0, 1e-6, True),
+           "sampling_offset": (-0.1, 0.1, True),
            "temperature": (0.0, 1000.0, True)}
 LIMITS |= {name: (0.0, 1e-6, False) for name in DELAY_NAMES}
 
@@ -42,6 +43,7 @@ COMMENTS = {
     "comparator_recovery": "comparator recovery from a 0.375 V step to 0.25 LSB, seconds",
     "tbit0": "bit period at each delay code, seconds",
     "dac_tau": "dac settling time constant with its driver, seconds",
+    "sampling_offset": "top_p - top_n that sampling leaves at zero input, volts",
     "temperature": "array temperature for kT/C, kelvin",
 }
 
@@ -70,7 +72,7 @@ def ideal(bit_period=IDEAL_BIT_PERIOD, parasitic=0.0):
     values |= {"parasitic_p": parasitic, "parasitic_n": parasitic}
     values |= {"comparator_offset": 0.0, "comparator_noise": 0.0, "comparator_recovery": 0.0}
     values |= {f"tbit{code}": float(period) for code, period in enumerate(periods)}
-    values |= {"dac_tau": 0.0, "temperature": 0.0}
+    values |= {"dac_tau": 0.0, "sampling_offset": 0.0, "temperature": 0.0}
     return values
 
 

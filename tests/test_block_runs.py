@@ -316,6 +316,26 @@ def test_settling_tau_fails_on_a_bad_step(damage):
         runs.settling_tau(time, wave)
 
 
+@pytest.mark.parametrize("offset", [0.44e-3, -0.35e-3])
+def test_sampling_offset_is_the_level_before_the_step(offset):
+    time, wave = exponential_step(0.6e-9, 0.37, level=offset)
+    assert runs.sampling_offset(time, wave) == pytest.approx(offset, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["moving", "late start", "nan"])
+def test_sampling_offset_fails_when_it_cannot_be_read(damage):
+    time, wave = exponential_step(0.6e-9, 0.37, level=0.44e-3)
+    if damage == "moving":
+        wave = wave + 1e5 * np.clip(time - runs.STEP_EDGE + 2.5e-9, 0, None)
+    elif damage == "late start":
+        keep = time > runs.STEP_EDGE - 1e-9
+        time, wave = time[keep], wave[keep]
+    else:
+        wave[10] = np.nan
+    with pytest.raises(runs.BlockRunError):
+        runs.sampling_offset(time, wave)
+
+
 def test_printed_figures_needs_each_name_once():
     assert runs.printed_figures("a = 1\nb = 2e-3\nc = x\n", ["a", "b"]) == {"a": 1.0, "b": 2e-3}
     with pytest.raises(runs.BlockRunError):

@@ -59,6 +59,16 @@ def test_offset_of_one_lsb_moves_every_code_by_one(binary, tmp_path, sign):
     assert list(codes) == list(wanted - sign)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_sampling_offset_of_one_lsb_moves_every_code_by_one(binary, tmp_path, sign):
+    # top_p above top_n reads as a lower input, since inp is top_n
+    values = parameters.ideal()
+    values["sampling_offset"] = sign * LSB * 511 / 1024
+    wanted = np.array([40, 300, 511, 512, 700, 980])
+    codes, _ = convert(binary, tmp_path, values, centres(wanted))
+    assert list(codes) == list(wanted - sign)
+
+
 def test_weight_error_moves_the_codes_that_use_it(binary, tmp_path):
     # Two units move from the P-side L group of bit 7 to that of bit 8, so that up8 steps by
     # 257 LSB and up7 by 127. Codes 512 to 767 use up8 and dn7, codes 256 to 511 dn8 and up7.
