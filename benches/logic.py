@@ -9,12 +9,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from scripts import model_parameters  # noqa: E402
 SOURCES = [ROOT / "rtl" / "sar_ctrl.sv", ROOT / "model" / "ottsar_model.sv",
            ROOT / "benches" / "logic_tb.sv"]
 
-UNIT_FARADS = 2.65e-15
-BITS = 9
-HALVES = ("ph", "pl", "nh", "nl")
 
 CASES = (
     "model_search",
@@ -43,13 +43,8 @@ class BenchError(RuntimeError):
 
 
 def write_ideal_parameters(path):
-    """Model parameters of an ideal array: binary weights of one unit, no top-plate parasitic."""
-    lines = ["# ideal dac_array weights and top-plate parasitics, farads"]
-    for half in HALVES:
-        lines += [f"{half}{k} {UNIT_FARADS * 2 ** k:.12e}" for k in range(BITS - 1, -1, -1)]
-        lines.append(f"{half}_dummy {UNIT_FARADS:.12e}")
-    lines += ["parasitic_p 0", "parasitic_n 0"]
-    Path(path).write_text("\n".join(lines) + "\n")
+    """Model parameters of an ideal converter: binary weights, no offset or noise, 15 ns bits."""
+    model_parameters.write_ideal(path)
 
 
 def read_results(text):

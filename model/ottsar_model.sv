@@ -8,7 +8,7 @@ module ottsar_model #(
   parameter real   DRIVE_DELAY    = 1.0,
   // a positive value replaces the tbit table at every code
   parameter real   BIT_PERIOD     = 0.0,
-  parameter real   CONTROL_DELAY  = 1.0,
+  parameter real   CONTROL_DELAY  = 2.3,
   parameter int    SEED           = 1
 ) (
   input  logic       clk,
