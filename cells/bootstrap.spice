@@ -28,8 +28,7 @@ xdelay1_p track_d1 track_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 xdelay_cap track_d1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xdelay2_n track_d2 track_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdelay2_p track_d2 track_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* 2 um holds reset_gate at vss while the plate falls with the gate and pulls on it through xbottom_reset
-xreset_n reset_gate track_d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreset_n reset_gate track_d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset_p reset_gate track_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 14 um holds the plate within about 45 mV of vss against the first rise of the gate, with the
 * drawn array's 116 fF of wiring on gate_l
