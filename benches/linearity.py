@@ -149,6 +149,13 @@ def transfer_errors(transitions):
     return dnl, inl, lsb
 
 
+def write_transfer(path, dnl, inl):
+    """DNL of codes 1 to 1022 and INL of transitions 1 to 1023, for the datasheet's plot."""
+    lines = ["# code dnl_lsb inl_lsb (inl at the transition into the code)"]
+    lines += [f"{code} {dnl[code - 1]:.5f} {inl[code - 1]:.5f}" for code in range(1, len(dnl) + 1)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def best_fit_inl(transitions):
     codes = np.arange(1, CODES)
     slope, offset = np.polyfit(codes, transitions, 1)
@@ -196,6 +203,7 @@ def main():
         dnl_code, dnl_worst = largest(dnl)
         inl_code, inl_worst = largest(inl)
         _, fit_worst = largest(best_fit_inl(transitions))
+        write_transfer(work / "transfer.txt", dnl, inl)
     except (BenchError, block_runs.BlockRunError) as error:
         sys.exit(f"linearity: {error}")
 

@@ -202,6 +202,26 @@ Bootstrap stress on the drawn array
    on the dwell_low junction of the vinn bootstrap, whose input now also charges 1.45 pF of H
    bottom-plate wiring when tracking starts.
 
+Bootstrap stress at the 1.9 V crossings
+   make sweep on the drawn array (sweep/blocks.md, commit c784fec) found stress_v above the 1.95 V
+   row at three crossings with a 1.9 V supply: 1.960 V at ff 1.9 V -20 C with the passives low and
+   1.952 V at ff 1.9 V 85 C with them high (Vds of xreset_p in the vinp bootstrap), and 1.957 V at
+   ss 1.9 V -20 C with the passives high (Vgs of xinv1_n in the track_top bootstrap). The locked
+   corners stay within the row (1.943 V at ff_hot).
+
+   1. Before the array was drawn the same bench gave 1.949 V at ff 1.9 V -20 C (Vgs of xinv1_n in
+      the track_top bootstrap), with 1 mV to spare.
+   2. The wider bottom-plate reset (14 um, above) moves the worst device to xreset_p, whose drain
+      reset_gate is pulled below vss through the larger reset device as the plate falls.
+   3. A 2 um xreset_n held reset_gate, but gave 1.946 V at ff_hot and 1.977 V at ff 1.9 V 85 C with
+      the passives high (Vgs of xcharge in the track_top bootstrap, ``signoff sim sweep/crossings.toml
+      sampling`` and ``signoff sim signoff/ottsar.toml sampling --corner ff_hot``). It was returned to
+      1 um.
+
+   The crossings stay listed in signoff/pending with these figures. Each of the three devices sits
+   within 10 mV of the row on an edge bump, so the next step is a bootstrap whose internal edges are
+   slowed or clamped as a whole rather than one device at a time.
+
 Array gain read before the array settled
    At ss_cold on the extracted array the sampling bench gave 72.82 dB, with residues of -6.7 to
    7.8 LSB and an array gain of 1.021 mV/LSB against 1.294 mV/LSB at tt (``signoff sim`` of the
