@@ -118,8 +118,10 @@ run or test that covers it now. A case whose covering run is not built yet says 
        reference sources, so the full scale was 2.94 Vpp and a 3.0 Vpp input clipped.
      - serious
      - vcm comes from a divider on vdd, and vrefp sets the bias's reference branch on a gate. The
-       reference delivers no DC current.
-     - conversion.fs_range_vpp against the project row fs_range (at least 3.0 Vpp) at every corner
+       reference delivers no DC current. The H dummy samples vcm, so the full scale is 3.0 x 512/511
+       Vpp by design.
+     - conversion.fs_range_vpp, fitted to the held levels, against the project row fs_range (at
+       least 3.0 Vpp) at every corner
    * - R3-4
      - The driver step deck counted a reference switch as on from 0.35 V of gate drive against vdd
        or vss, while the PMOS's source sits at vrefp and the NMOS's at vrefn.
