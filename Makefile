@@ -9,7 +9,7 @@ MODEL_SOURCES := rtl/sar_ctrl.sv model/ottsar_model.sv benches/linearity_tb.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERSION_LOG := $(BUILD)/signoff/ottsar.sim.conversion/spec/conversion/tt/command.log
 
-.PHONY: all convert rtl model unit logic test signoff pending sweep clean
+.PHONY: all convert rtl model unit logic test signoff pending sweep plots clean
 
 all: convert
 
@@ -57,6 +57,16 @@ test: rtl model layout unit logic signoff
 # outside CI: about an hour on 8 cores, and it rewrites sweep/blocks.md and sweep/conversions.md
 sweep: rtl
 	$(PYTHON) scripts/sweep.py
+
+# outside CI: the datasheet's plots from the run folders of the last make test (needs matplotlib,
+# requirements-doc.txt)
+RUNS := $(BUILD)/signoff/ottsar/spec
+PLOT_LABEL ?= sign-off run of commit $(shell git rev-parse --short HEAD)
+plots:
+	$(PYTHON) scripts/datasheet_plots.py --spectrum $(RUNS)/dynamic/tt/spectrum.txt \
+	  --transfer $(RUNS)/linearity/tt_sample_1/transfer.txt \
+	  --parameters $(foreach corner,tt ss_cold ff_hot,$(corner)=$(RUNS)/dynamic/$(corner)/ottsar_model.params) \
+	  --label "$(PLOT_LABEL)"
 
 clean:
 	rm -rf $(BUILD)

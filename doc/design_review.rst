@@ -82,7 +82,8 @@ run or test that covers it now. A case whose covering run is not built yet says 
      - sampling.sfdr_db at every corner
    * - R2-3
      - The upper pull-down cascode of the bootstrap has its drain on the boosted gate (3.38 V at
-       ff_hot), so with its body in the substrate |Vbd| is 3.38 V, and no row checked device stress.
+       ff_hot), so with its body in the substrate the drain-to-body voltage is 3.38 V, and no row
+       checked device stress.
      - serious
      - The upper cascode sits in its own p-well in a deep n-well with its body on its source. The
        project's row bootstrap_stress holds sampling.stress_v to 1.95 V at every corner.
