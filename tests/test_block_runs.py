@@ -1,26 +1,11 @@
 import math
-import shutil
 
 import numpy as np
 import pytest
 
 from scripts import block_runs as runs
 from scripts import model_parameters as parameters
-
-UNIT = 2.65e-15
-
-
-def ideal_weights(parasitic_p=21e-15, parasitic_n=21e-15):
-    weights = {runs.weight_name(half, group): runs.UNITS[group] * UNIT
-               for half in runs.HALVES for group in runs.GROUPS}
-    weights["parasitic_p"] = parasitic_p
-    weights["parasitic_n"] = parasitic_n
-    return weights
-
-
-def need_tool(name):
-    if shutil.which(name) is None:
-        pytest.fail(f"{name} is not installed")
+from support import UNIT, ideal_weights, need_tool
 
 
 # array ports

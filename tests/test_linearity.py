@@ -1,24 +1,9 @@
-import shutil
 
 import numpy as np
 import pytest
 
 from benches import linearity as lin
-
-UNIT = 2.65e-15
-
-
-def ideal_weights(parasitic_p=21e-15, parasitic_n=21e-15):
-    weights = {lin.weight_name(half, group): lin.UNITS[group] * UNIT
-               for half in lin.HALVES for group in lin.GROUPS}
-    weights["parasitic_p"] = parasitic_p
-    weights["parasitic_n"] = parasitic_n
-    return weights
-
-
-def need_tool(name):
-    if shutil.which(name) is None:
-        pytest.fail(f"{name} is not installed")
+from support import UNIT, ideal_weights, need_tool
 
 
 # binary check

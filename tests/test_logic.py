@@ -1,9 +1,8 @@
-import shutil
-
 import pytest
 
 from benches import linearity as lin
 from benches import logic
+from support import need_tool
 
 
 def bench_output(failures=None, unknown=0):
@@ -16,11 +15,6 @@ def bench_output(failures=None, unknown=0):
     lines += [f"unknown_outputs {unknown}", "end logic_tb",
               "benches/logic_tb.sv:560: $finish called at 751702000 (1ps)"]
     return "\n".join(lines) + "\n"
-
-
-def need_tool(name):
-    if shutil.which(name) is None:
-        pytest.fail(f"{name} is not installed")
 
 
 # output of the testbench
