@@ -178,8 +178,8 @@ def figures(raw, vdd, vrefp, vrefn, schedule, first_level, plates=(HIGH_PLATE, L
             invalid.append(index)
         codes.append(measure.read_code(time, bits, read_at, half))
 
-        # the held level: the residue at the final code less the first decision's, as the
-        # sampling bench reads it
+        # held level: the final code less its residue over the array gain, as the sampling
+        # bench reads it
         first_decision = ckb_rises[(ckb_rises > start) & (ckb_rises < stop)]
         if first_decision.size == 0:
             raise measure.MeasureError(f"no decision in the conversion at {start * 1e9:.1f} ns")
