@@ -28,11 +28,19 @@ FIRST_EDGE = 100e-9
 RESET_RELEASE = 41e-9
 SEARCH_CONVERSIONS = 9
 LEVELS = 16
+# one level beyond each end of the full scale, converted after the 16 and kept out of the fits
+OVERRANGE = (1.6, -1.6)
+FULL_SCALE_VPP = 3.0
+# the full scale must clear 3.0 Vpp at each end by the comparator's worst offset at the input
+# over 20 mismatch seeds, which the comparator_offset row holds to the same figure
 SOURCE_OHMS = 100
 BITS = [f"data{k}" for k in range(9, -1, -1)]
 UPS = [f"up{k}" for k in range(8, -1, -1)]
 DOWNS = [f"dn{k}" for k in range(8, -1, -1)]
 CODE_PINS = [f"code{k}" for k in range(3, -1, -1)]
+# setup budget for dec, the co-simulation's dec bridge delay; the flow bench holds the routed
+# controller's setup for dec to it (row flow_dec_setup)
+DEC_SETUP_NS = 1.5
 # make sweep converts at one condition with the code that the search found at another
 FORCE_CODE = "OTTSAR_FORCE_CODE"
 # bottom plates of the 256-unit groups; an extracted array is flat, so x1/n becomes x1_n
@@ -58,6 +66,10 @@ def level_order():
             order.append(levels[high])
         low, high = low + 1, high - 1
     return np.array(order)
+
+
+def conversion_levels():
+    return np.concatenate((level_order(), OVERRANGE))
 
 
 def edge_time(index):
@@ -103,7 +115,7 @@ def write_deck(path, header, netlist, cosim, vcmi, vdd, schedule, stop, plates, 
     forced, controller_code = forced_code_lines(code)
     common = f"{bus('up', 9)} {bus('dn', 9)} ring_en track_req"
     ports = f"{common} {bus('code', 4)}"
-    probes = ["clk", "ckb", "drive", "track_req", "cal_done", "valid", "vinp", "vinn",
+    probes = ["clk", "ckb", "dec", "drive", "track_req", "cal_done", "valid", "vinp", "vinn",
               "xdut.top_p", "xdut.top_n", "xdut.vcm", *plates]
     probes += BITS + CODE_PINS + UPS + DOWNS
     saves = " ".join(f"v({name})" for name in probes)
@@ -151,22 +163,26 @@ def figures(raw, vdd, vrefp, vrefn, schedule, first_level, plates=(HIGH_PLATE, L
     time = signal(raw, "time")
     half = vdd / 2
     wave = lambda name: signal(raw, f"v({name})")  # noqa: E731
+    count = LEVELS + len(OVERRANGE)
 
     edges = measure.crossings(time, wave("clk"), half, "rise")
-    if edges.size < first_level + LEVELS:
-        raise measure.MeasureError(f"{edges.size} clk edges, {first_level + LEVELS} needed")
+    if edges.size < first_level + count:
+        raise measure.MeasureError(f"{edges.size} clk edges, {first_level + count} needed")
 
     done = measure.crossings(time, wave("cal_done"), half, "rise")
     done_at = done[0] if done.size else np.inf
     cal = measure.conversions_before(edges, RESET_RELEASE, done_at, 10e-9)
 
     bits = [wave(name) for name in BITS]
+    ups = [wave(name) for name in UPS]
+    downs = [wave(name) for name in DOWNS]
     codes, scaling, invalid, high_error, low_error = [], [], [], [], []
-    first_state, final_state, final_at = [], [], []
+    first_state, final_state, final_at, moves, latches = [], [], [], [], []
     requests = measure.crossings(time, wave("track_req"), half, "rise")
     difference = wave("xdut.top_p") - wave("xdut.top_n")
-    level_edges = edges[first_level - 1:first_level - 1 + LEVELS + 1]
+    level_edges = edges[first_level - 1:first_level - 1 + count + 1]
     ckb_rises = measure.crossings(time, wave("ckb"), half, "rise")
+    ckb_falls = measure.crossings(time, wave("ckb"), half, "fall")
     for index, (start, stop) in enumerate(zip(level_edges[:-1], level_edges[1:])):
         sampled = start - 0.2e-9
         high_error.append(measure.level_at(time, wave(plates[0]), sampled)
@@ -193,17 +209,40 @@ def figures(raw, vdd, vrefp, vrefn, schedule, first_level, plates=(HIGH_PLATE, L
         level = schedule[first_level - 1 + index][1]
         scaling.append(top / level if abs(level) > 0.1 else np.nan)
 
-    vdiff = np.array([level for _, level in schedule[first_level - 1:first_level - 1 + LEVELS]])
-    falls = measure.crossings(time, wave("ckb"), half, "fall")
+        # each group's step and the latch edge that decides on it
+        moves.append(measure.step_moves(time, ups, downs, start, request[0], half))
+        latches.append([ckb_rises[ckb_rises > move][0] for move in moves[-1]])
+
+    applied = np.array([level for _, level in schedule[first_level - 1:first_level - 1 + count]])
+    codes = np.array(codes)
+    vdiff, in_range = applied[:LEVELS], codes[:LEVELS]
+    clipped = (codes == 0) | (codes == 1023)
+    falls = ckb_falls
     margins = measure.end_margins(level_edges, falls)
     power = measure.average_power(
         time, [signal(raw, "i(vsupply)"), signal(raw, "i(vref_p)"), signal(raw, "i(vref_n)")],
         [vdd, vrefp, vrefn], level_edges[0], level_edges[-1])
-    offset, ratio, error = measure.fit_levels(vdiff, codes)
-    levels = held.array_levels(time, [wave(name) for name in UPS], [wave(name) for name in DOWNS],
-                               np.array(final_at), half)
-    gain = held.array_gain(levels, first_state, final_state)
-    held_levels = held.reconstruct(levels, final_state, gain)
+    offset, ratio, error = measure.fit_levels(vdiff, in_range)
+
+    # clipped samples leave a residue beyond the array's reach, so only the others are held
+    kept = ~clipped
+    levels = held.array_levels(time, ups, downs, np.array(final_at)[kept], half)
+    gain = held.array_gain(levels, np.array(first_state)[kept], np.array(final_state)[kept])
+    held_levels = held.reconstruct(levels, np.array(final_state)[kept], gain)
+    ends = measure.full_scale_ends(applied[kept], held_levels)
+
+    settling = np.array([measure.settling_errors(time, difference, move, latch, final, gain)
+                         for move, latch, final in zip(moves, latches, final_at)])
+    worst_group = 8 - int(np.argmax(np.max(settling, axis=0)))
+    high, low = measure.high_times(ckb_rises, ckb_falls, level_edges[0], level_edges[-1])
+    if high.size == 0 or low.size == 0:
+        raise measure.MeasureError("no whole ckb pulse in the conversions")
+    dec_edges = np.concatenate((measure.crossings(time, wave("dec"), half, "rise"),
+                                measure.crossings(time, wave("dec"), half, "fall")))
+    arrivals = measure.decision_delays(ckb_rises[(ckb_rises > level_edges[0])
+                                                 & (ckb_rises < level_edges[-1])], ckb_falls, dec_edges)
+    if arrivals.size == 0:
+        raise measure.MeasureError("dec never changed during a ckb pulse")
 
     report = {
         "cal_conversions": cal,
@@ -213,14 +252,23 @@ def figures(raw, vdd, vrefp, vrefn, schedule, first_level, plates=(HIGH_PLATE, L
         "power_mw": power * 1e3,
         "dc_error_lsb": error,
         "fit_gain": ratio,
-        "fs_range_vpp": measure.held_full_scale_vpp(vdiff, held_levels),
+        "fs_range_vpp": measure.held_full_scale_vpp(applied[kept], held_levels),
         "fs_range_codes_vpp": measure.full_scale_vpp(ratio),
+        "fs_margin_mv": measure.full_scale_margin(ends, FULL_SCALE_VPP) * 1e3,
         "fit_offset_code": offset,
+        "overrange_low_code": int(codes[LEVELS + int(np.argmin(OVERRANGE))]),
+        "overrange_high_code": int(codes[LEVELS + int(np.argmax(OVERRANGE))]),
         "top_scaling": float(np.nanmean(scaling)) if scaling else np.nan,
         "high_plate_error_mv": float(np.max(np.abs(high_error))) * 1e3,
         "low_plate_error_mv": float(np.max(np.abs(low_error))) * 1e3,
+        "settle_error_lsb": float(np.max(settling)),
+        "settle_worst_group": worst_group,
+        "ckb_high_min_ns": float(np.min(high)) * 1e9,
+        "ckb_low_min_ns": float(np.min(low)) * 1e9,
+        "dec_arrival_max_ns": float(np.max(arrivals)) * 1e9,
     }
-    return report, vdiff, codes, invalid
+    by_group = dict(zip(range(8, -1, -1), np.max(settling, axis=0)))
+    return report, vdiff, in_range, invalid, by_group
 
 
 # model agreement
@@ -276,8 +324,8 @@ def main():
     first_level = SEARCH_CONVERSIONS + 1
     schedule = [(edge_time(index) - PERIOD + 5e-9, 0.0) for index in range(1, first_level)]
     schedule += [(edge_time(first_level + index) - PERIOD + 5e-9, level)
-                 for index, level in enumerate(level_order())]
-    stop = edge_time(first_level + LEVELS) + 25e-9
+                 for index, level in enumerate(conversion_levels())]
+    stop = edge_time(first_level + LEVELS + len(OVERRANGE)) + 25e-9
 
     work = Path(args.dir)
     work.mkdir(parents=True, exist_ok=True)
@@ -299,12 +347,15 @@ def main():
 
     raw = read_raw(work / "conversion.raw")
     try:
-        report, vdiff, codes, invalid = figures(raw, vdd, vrefp, vrefn, schedule, first_level, plates)
+        report, vdiff, codes, invalid, by_group = figures(raw, vdd, vrefp, vrefn, schedule,
+                                                          first_level, plates)
     except measure.MeasureError as error:
         sys.exit(f"conversion: {error}")
 
     for level, code in zip(vdiff, codes):
         print(f"# level {level:+.4f} V  code {code:4d}", file=sys.stderr)
+    print("# settling error at the latch edge by group, LSB: "
+          + ", ".join(f"{group} {error:.3f}" for group, error in by_group.items()))
     for name, value in report.items():
         print(f"{name} = {value:.6g}")
 
@@ -321,6 +372,16 @@ def main():
     print(f"# model without noise, delay code {model_code}, block runs "
           + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in cpu.items()))
     print(f"model_error_lsb = {agreement}")
+
+    # the comparator block run above gives the decision time at a 0.1 LSB input
+    try:
+        log = (work / "model" / "comparator.log").read_text()
+        decision = block_runs.printed_figures(log, ["decision_ns"])["decision_ns"]
+    except (block_runs.BlockRunError, OSError) as error:
+        sys.exit(f"conversion: comparator decision time: {error}")
+    print(f"# decision at 0.1 LSB {decision:.3f} ns (comparator block run), routed setup for dec "
+          f"{DEC_SETUP_NS:.3f} ns (flow bench)")
+    print(f"decision_margin_ns = {report['ckb_high_min_ns'] - decision - DEC_SETUP_NS:.6g}")
     if invalid:
         sys.exit(f"conversion: levels {invalid} were abandoned (valid low)")
 

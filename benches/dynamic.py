@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import linearity  # noqa: E402
 from scripts import block_runs  # noqa: E402
 from scripts import dynamic_measure as measure  # noqa: E402
 from scripts import model_parameters as parameters  # noqa: E402
@@ -71,8 +72,16 @@ def main():
         cpu["model"] = cpu_seconds() - start
         report, power = measure.figures(record, CYCLES)
         measure.write_spectrum(work / "spectrum.txt", power, CYCLES, SAMPLE_RATE)
+
+        # the transfer of the same model, noise off, so that timing shows in DNL and INL
+        start = cpu_seconds()
+        dnl, inl, _ = linearity.transfer_errors(linearity.simulate_model(parameter_file, work))
+        dnl_code, dnl_worst = linearity.largest(dnl)
+        inl_code, inl_worst = linearity.largest(inl)
+        linearity.write_transfer(work / "transfer.txt", dnl, inl)
+        cpu["transfer"] = cpu_seconds() - start
     except (block_runs.BlockRunError, parameters.ParameterError, model_run.ModelError,
-            measure.SpectrumError, OSError) as error:
+            measure.SpectrumError, linearity.BenchError, OSError) as error:
         sys.exit(f"dynamic: {error}")
 
     source = f"parameters of {args.parameters}" if args.parameters else "block-run parameters"
@@ -89,6 +98,10 @@ def main():
           + f", total {cpu_seconds():.1f} s")
     for name in ("sndr_db", "sfdr_db", "enob"):
         print(f"{name} = {report[name]:.4f}")
+    print(f"# transfer of the same parameters, noise off: worst dnl {dnl_worst:+.4f} LSB at code "
+          f"{dnl_code + 1}, worst inl {inl_worst:+.4f} LSB at transition {inl_code + 1}")
+    print(f"dnl_lsb = {abs(dnl_worst):.5f}")
+    print(f"inl_lsb = {abs(inl_worst):.5f}")
 
 
 if __name__ == "__main__":

@@ -9,11 +9,18 @@ set ::sta_preset_clear_arcs_enabled 1
 set clk_period 200.0
 create_clock -name clk -period $clk_period [get_ports clk]
 
-# The delay line gives 8.28 ns at code 0 at ff_hot, its shortest bit period, and ckb is
-# timed 15 % shorter to cover the spread of that figure and the ring's duty cycle.
-set ckb_period 7.0
-set ckb_half [expr {$ckb_period / 2.0}]
-create_clock -name ckb -period $ckb_period -waveform [list 0.0 $ckb_half] [get_ports ckb]
+# ckb is described by its shortest measured high and low times (conversion bench, every corner
+# at its chosen code) and dec by the comparator's slowest decision at a 0.1 LSB input.
+set ckb_high 4.5
+set ckb_low 8.0
+set ::dec_arrival_ns 2.0
+set ckb_period [expr {$ckb_high + $ckb_low}]
+create_clock -name ckb -period $ckb_period -waveform [list 0.0 $ckb_high] [get_ports ckb]
+
+# the ring first rises half a bit after drive, and the shortest bit is 8.28 ns (code 0, ff_hot)
+set ckb_first_rise 4.1
+# outputs launched by ckb settle within the 2.3 ns that the co-simulation and the model give them
+set ckb_output_budget 2.3
 
 set_clock_uncertainty -setup 0.1 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
@@ -28,21 +35,18 @@ set mixed_outputs [get_ports {up[*] dn[*] ring_en track_req}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-# Every output settles within half the shortest bit period of the edge that launched it,
-# because the ring's first rising edge follows a clk edge by at least that much, and the
-# comparator decides on the new DAC level that long after a falling edge of ckb. up, dn,
-# ring_en and track_req change on both clocks (count_clear clears the SAR on a clk edge).
-# dec is settled half a bit before the falling edge of ckb that samples it, and it moves
-# only after the next rising edge.
-set clk_output_delay [expr {$clk_period - $ckb_half}]
-set ckb_output_delay [expr {$ckb_period - $ckb_half}]
+# Outputs launched by clk settle within the first rise of ckb, and those launched by a falling
+# edge of ckb within the output budget. up, dn, ring_en and track_req change on both clocks
+# (count_clear clears the SAR on a clk edge). dec moves only after a rising edge of ckb.
+set clk_output_delay [expr {$clk_period - $ckb_first_rise}]
+set ckb_output_delay [expr {$ckb_period - $ckb_output_budget}]
 set_output_delay -clock clk -max $clk_output_delay [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 set_output_delay -clock ckb -clock_fall -add_delay -max $ckb_output_delay $mixed_outputs
 set_output_delay -clock ckb -clock_fall -add_delay -min 0.0 $mixed_outputs
 
-set_input_delay -clock ckb -clock_fall -max $ckb_half [get_ports dec]
-set_input_delay -clock ckb -clock_fall -min $ckb_half [get_ports dec]
+set_input_delay -clock ckb -max $::dec_arrival_ns [get_ports dec]
+set_input_delay -clock ckb -min 0.2 [get_ports dec]
 set_input_delay -clock clk -max 20.0 [get_ports rst_n]
 set_input_delay -clock clk -min 0.2 [get_ports rst_n]
 
@@ -53,9 +57,9 @@ set ckb_clears [all_registers -clock ckb -async_pins]
 set clk_endpoints [concat [all_registers -clock clk -data_pins] [all_registers -clock clk -async_pins]]
 
 # start_token toggles while the ring is stopped. ckb first rises at least half a bit after
-# that clk edge, when armed_token samples it, and first falls a whole bit after it.
-set_max_delay $ckb_half -ignore_clock_latency -from [get_clocks clk] -to [concat $ckb_rise_data $ckb_clears]
-set_max_delay $ckb_period -ignore_clock_latency -from [get_clocks clk] -to $ckb_fall_data
+# that clk edge, when armed_token samples it, and first falls a high time later.
+set_max_delay $ckb_first_rise -ignore_clock_latency -from [get_clocks clk] -to [concat $ckb_rise_data $ckb_clears]
+set_max_delay [expr {$ckb_first_rise + $ckb_high}] -ignore_clock_latency -from [get_clocks clk] -to $ckb_fall_data
 set_false_path -hold -from [get_clocks clk] -to [concat $ckb_rise_data $ckb_fall_data $ckb_clears]
 
 # rst_n is released while the ring is stopped, and ckb starts one clk edge later at the earliest

@@ -27,6 +27,22 @@ foreach clock {clk ckb} {
   close $channel
 }
 
+# setup for dec: how long before the capturing fall of ckb at its port dec must reach its port,
+# for the worst register that it feeds
+set fall_time [[sta::find_clock ckb] time fall]
+set dec_arrival [sta::time_ui_sta $::dec_arrival_ns]
+set worst ""
+foreach path_end [find_timing_paths -from [get_ports dec] -path_delay max -group_path_count 1000 \
+                    -endpoint_path_count 1] {
+  set internal [expr {[$path_end data_arrival_time] - $dec_arrival}]
+  set need [expr {$fall_time - [$path_end data_required_time] + $internal}]
+  if {$worst eq "" || $need > $worst} { set worst $need }
+}
+if {$worst eq ""} { error "no path from dec to a register" }
+set channel [open $report a]
+puts $channel "dec setup [format %.4f [sta::time_sta_ui $worst]]"
+close $channel
+
 set antenna_nets [check_antennas -report_file $::env(STA_ANTENNA_REPORT)]
 set channel [open $report a]
 puts $channel "antenna violations $antenna_nets"

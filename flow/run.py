@@ -51,6 +51,7 @@ def corner_figures(text):
     for clock in ("clk", "ckb"):
         value = one_match(rf"^clock to output {clock} (\S+)\s*$", text, f"{clock} to output")
         figures[f"{clock}_to_out"] = number(value, f"{clock} to output")
+    figures["dec_setup"] = number(one_match(r"^dec setup (\S+)\s*$", text, "dec setup"), "dec setup")
     antenna = one_match(r"^antenna violations (\S+)\s*$", text, "antenna violations")
     if not antenna.isdigit():
         raise FlowError(f"antenna violations: {antenna!r} is not a count")
@@ -85,6 +86,7 @@ def summary(corner_reports, metrics):
         "hold_slack_ns": min(c["hold"] for c in corners.values()),
         "clk_to_out_ns": corners["slow"]["clk_to_out"],
         "ckb_to_out_ns": corners["slow"]["ckb_to_out"],
+        "dec_setup_ns": max(c["dec_setup"] for c in corners.values()),
     }
 
 
@@ -183,7 +185,8 @@ def main():
         return 1
 
     print(f"violations = {figures['violations']}")
-    for name in ("setup_slack_ns", "hold_slack_ns", "clk_to_out_ns", "ckb_to_out_ns"):
+    for name in ("setup_slack_ns", "hold_slack_ns", "clk_to_out_ns", "ckb_to_out_ns",
+                 "dec_setup_ns"):
         print(f"{name} = {figures[name]:.4f}")
     return 0
 

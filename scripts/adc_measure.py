@@ -136,3 +136,97 @@ def average_power(time, currents, volts, start, stop):
                                  [np.interp(stop, time, current)]))
         total -= volt * np.trapezoid(values, axis) / (stop - start)
     return total
+
+
+def full_scale_ends(vdiff, held, lsb=LSB_V, codes=1024):
+    """Inputs at the two ends of the code range, from held levels in LSB about mid-scale.
+
+    The ends are where the fitted held level reaches -codes/2 and +codes/2, so their span is the
+    full scale of held_full_scale_vpp and an offset moves both ends the same way.
+    """
+    held_full_scale_vpp(vdiff, held, lsb, codes)
+    slope, offset = np.polyfit(np.asarray(vdiff, dtype=float), np.asarray(held, dtype=float), 1)
+    return (-codes / 2 - offset) / slope, (codes / 2 - offset) / slope
+
+
+def full_scale_margin(ends, span):
+    """Smallest distance by which the ends of the code range lie beyond +-span/2."""
+    low, high = ends
+    if not np.isfinite(low) or not np.isfinite(high) or not low < high:
+        raise MeasureError(f"the code range {low!r} to {high!r} is not an interval")
+    return float(min(high - span / 2, -span / 2 - low))
+
+
+def high_times(rises, falls, start, stop):
+    """High and low times of a clock between start and stop, from its rising and falling edges.
+
+    A high time runs from a rise to the next fall, a low time from a fall to the next rise, so a
+    pulse cut by the window is not counted.
+    """
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    rises = rises[(rises > start) & (rises < stop)]
+    falls = falls[(falls > start) & (falls < stop)]
+    high, low = [], []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            high.append(later[0] - rise)
+    for fall in falls:
+        later = rises[rises > fall]
+        if later.size:
+            low.append(later[0] - fall)
+    return np.array(high), np.array(low)
+
+
+def step_moves(time, ups, downs, start, stop, threshold):
+    """Time at which each group first moves after start, groups from bit 8 down to bit 0.
+
+    A group moves when its up or its dn rises; a group that does not move before stop raises.
+    """
+    moves = []
+    for bit, (up, down) in zip(range(len(ups) - 1, -1, -1), zip(ups, downs)):
+        edges = np.concatenate((crossings(time, up, threshold, "rise"),
+                                crossings(time, down, threshold, "rise")))
+        edges = edges[(edges > start) & (edges < stop)]
+        if edges.size == 0:
+            raise MeasureError(f"group {bit} never moves in the conversion at {start * 1e9:.1f} ns")
+        moves.append(float(np.min(edges)))
+    if np.any(np.diff(moves) <= 0):
+        raise MeasureError(f"the groups of the conversion at {start * 1e9:.1f} ns move out of order")
+    return np.array(moves)
+
+
+def settling_errors(time, difference, moves, latches, final_read, lsb_volts, lead=0.1e-9):
+    """Distance of each group's step from its settled value at the latch edge that decides on it, in LSB.
+
+    Each step starts at moves[k] and is decided at latches[k], the first rising edge of ckb after
+    it. Its settled value is read lead before the next group moves, or at final_read for the
+    last group, after the step has had the rest of its bit and the whole next one.
+    """
+    moves = np.asarray(moves, dtype=float)
+    latches = np.asarray(latches, dtype=float)
+    if moves.size == 0 or moves.size != latches.size or not lsb_volts > 0:
+        raise MeasureError("each step needs a latch edge, and the LSB must be positive")
+    settled_at = np.append(moves[1:] - lead, final_read)
+    if np.any(latches <= moves) or np.any(settled_at <= latches):
+        raise MeasureError("a latch edge does not lie between its step and the next one")
+    at_latch = np.interp(latches - lead, time, difference)
+    settled = np.interp(settled_at, time, difference)
+    return np.abs(at_latch - settled) / lsb_volts
+
+
+def decision_delays(rises, falls, dec_edges):
+    """Time from each rising edge of ckb to a change of dec before the next falling edge."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    dec_edges = np.sort(np.asarray(dec_edges, dtype=float))
+    delays = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size == 0:
+            continue
+        inside = dec_edges[(dec_edges > rise) & (dec_edges < later[0])]
+        if inside.size:
+            delays.append(inside[0] - rise)
+    return np.array(delays)

@@ -2,8 +2,10 @@ import numpy as np
 import pytest
 
 from scripts.adc_measure import (LSB_V, MeasureError, average_power, conversions_before,
-                                 crossings, end_margins, fit_levels, full_scale_vpp,
-                                 held_full_scale_vpp, read_code)
+                                 crossings, decision_delays, end_margins, fit_levels,
+                                 full_scale_ends, full_scale_margin, full_scale_vpp,
+                                 held_full_scale_vpp, high_times, read_code, settling_errors,
+                                 step_moves)
 
 
 def ideal_codes(vdiff):
@@ -162,3 +164,134 @@ def test_average_power_window_must_lie_in_the_run():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(MeasureError):
         average_power(time, [np.zeros(11)], [1.8], 0.0, 2e-6)
+
+
+def held_of(vdiff, offset_lsb=0.0, span=3.0):
+    return offset_lsb + np.asarray(vdiff) * 1024 / span
+
+
+def test_full_scale_ends_of_a_wide_range():
+    low, high = full_scale_ends(LEVELS, held_of(LEVELS, span=3.024))
+    assert low == pytest.approx(-1.512) and high == pytest.approx(1.512)
+    assert full_scale_margin((low, high), 3.0) == pytest.approx(0.012)
+
+
+def test_an_offset_takes_the_margin_from_one_end_either_way():
+    lsb = 3.024 / 1024
+    for sign in (1, -1):
+        ends = full_scale_ends(LEVELS, held_of(LEVELS, sign * 2.0, span=3.024))
+        assert ends[0] == pytest.approx(-1.512 - sign * 2 * lsb)
+        assert full_scale_margin(ends, 3.0) == pytest.approx(0.012 - 2 * lsb)
+
+
+def test_a_narrow_range_gives_a_negative_margin():
+    assert full_scale_margin(full_scale_ends(LEVELS, held_of(LEVELS, span=2.99)), 3.0) \
+        == pytest.approx(-0.005)
+
+
+def test_full_scale_ends_reject_inverted_and_broken_levels():
+    with pytest.raises(MeasureError):
+        full_scale_ends(LEVELS, -held_of(LEVELS))
+    with pytest.raises(MeasureError):
+        full_scale_ends(LEVELS, held_of(LEVELS)[:-1])
+    with pytest.raises(MeasureError):
+        full_scale_margin((1.5, -1.5), 3.0)
+
+
+def test_high_and_low_times_of_a_one_third_pulse():
+    rises = np.arange(5) * 15.0 + 2.0
+    falls = rises + 5.0
+    high, low = high_times(rises, falls, 0.0, 100.0)
+    assert high == pytest.approx([5.0] * 5)
+    assert low == pytest.approx([10.0] * 4)
+    # swapped edges give the complement, not the same figures
+    high, low = high_times(falls, rises, 0.0, 100.0)
+    assert high == pytest.approx([10.0] * 4)
+
+
+def test_high_times_skip_pulses_cut_by_the_window():
+    rises = np.array([2.0, 17.0, 32.0])
+    falls = np.array([7.0, 22.0, 37.0])
+    high, low = high_times(rises, falls, 5.0, 35.0)
+    assert high == pytest.approx([5.0])
+    assert low == pytest.approx([10.0, 10.0])
+
+
+def step_waves(order):
+    """Nine up waves that rise one after another at 10, 20, ... ns in the order given, dn flat."""
+    time = np.linspace(0.0, 120.0, 12001)
+    ups, downs = [], []
+    for bit in range(8, -1, -1):
+        at = 10.0 * (order.index(bit) + 1)
+        ups.append(np.where(time > at, 1.8, 0.0))
+        downs.append(np.zeros_like(time))
+    return time, ups, downs
+
+
+def test_step_moves_in_order():
+    time, ups, downs = step_waves(list(range(8, -1, -1)))
+    moves = step_moves(time, ups, downs, 0.0, 115.0, 0.9)
+    assert moves == pytest.approx(np.arange(1, 10) * 10.0, abs=0.02)
+
+
+def test_step_moves_take_dn_as_well_as_up():
+    time, ups, downs = step_waves(list(range(8, -1, -1)))
+    ups[3], downs[3] = downs[3], ups[3]
+    assert step_moves(time, ups, downs, 0.0, 115.0, 0.9)[3] == pytest.approx(40.0, abs=0.02)
+
+
+def test_step_moves_fail_out_of_order_or_missing():
+    time, ups, downs = step_waves([8, 7, 5, 6, 4, 3, 2, 1, 0])
+    with pytest.raises(MeasureError):
+        step_moves(time, ups, downs, 0.0, 115.0, 0.9)
+    time, ups, downs = step_waves(list(range(8, -1, -1)))
+    with pytest.raises(MeasureError):
+        step_moves(time, ups, downs, 0.0, 85.0, 0.9)
+
+
+def settling_wave(tau, lsb):
+    """Top-plate difference of two steps, each 100 LSB, settling with tau from 0 and 16 ns."""
+    time = np.linspace(0.0, 40.0, 40001)
+    wave = 100 * lsb * (1 - np.exp(-time / tau))
+    second = time > 16.0
+    wave[second] += 100 * lsb * (1 - np.exp(-(time[second] - 16.0) / tau))
+    return time, wave
+
+
+def test_settling_error_of_a_known_exponential():
+    lsb = 1.3e-3
+    time, wave = settling_wave(1.0, lsb)
+    errors = settling_errors(time, wave, [0.0, 16.0], [5.1, 21.1], 31.0, lsb, lead=0.1)
+    assert errors == pytest.approx([100 * np.exp(-5.0)] * 2, rel=1e-3)
+    # a step twice as slow leaves far more
+    time, wave = settling_wave(2.0, lsb)
+    errors = settling_errors(time, wave, [0.0, 16.0], [5.1, 21.1], 31.0, lsb, lead=0.1)
+    assert errors[0] == pytest.approx(100 * np.exp(-2.5), rel=1e-2)
+
+
+def test_settling_error_takes_each_step_on_its_own():
+    lsb = 1.3e-3
+    time, wave = settling_wave(1.0, lsb)
+    errors = settling_errors(time, wave, [0.0, 16.0], [3.1, 21.1], 31.0, lsb, lead=0.1)
+    assert errors[0] == pytest.approx(100 * np.exp(-3.0), rel=1e-3)
+    assert errors[0] > 5 * errors[1]
+
+
+def test_settling_error_needs_its_edges_in_order():
+    lsb = 1.3e-3
+    time, wave = settling_wave(1.0, lsb)
+    with pytest.raises(MeasureError):
+        settling_errors(time, wave, [0.0, 16.0], [17.0, 21.1], 31.0, lsb)
+    with pytest.raises(MeasureError):
+        settling_errors(time, wave, [0.0, 16.0], [5.1], 31.0, lsb)
+    with pytest.raises(MeasureError):
+        settling_errors(time, wave, [0.0, 16.0], [5.1, 21.1], 31.0, 0.0)
+
+
+def test_decision_delays_only_inside_the_pulse():
+    rises = np.array([0.0, 15.0, 30.0])
+    falls = rises + 5.0
+    # dec moves 1.2 ns into the first pulse, not in the second, and after the third has ended
+    delays = decision_delays(rises, falls, [1.2, 36.0])
+    assert delays == pytest.approx([1.2])
+    assert decision_delays(rises, falls, [31.5, 16.4]) == pytest.approx([1.4, 1.5])

@@ -9,6 +9,7 @@ worst slack max 1.2500
 worst slack min 0.3100
 clock to output clk 3.4291
 clock to output ckb 2.2615
+dec setup 0.4100
 antenna violations 0
 """
 
@@ -17,6 +18,7 @@ worst slack max 4.8000
 worst slack min 0.1200
 clock to output clk 1.1000
 clock to output ckb 0.7000
+dec setup 0.1500
 antenna violations 0
 """
 
@@ -26,7 +28,7 @@ METRICS = {"detailedroute__route__drc_errors": 0, "detailedroute__antenna__viola
 def test_one_corner_is_read():
     figures = corner_figures(SLOW)
     assert figures == {"setup": 1.25, "hold": 0.31, "clk_to_out": 3.4291, "ckb_to_out": 2.2615,
-                       "antenna": 0}
+                       "dec_setup": 0.41, "antenna": 0}
 
 
 @pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
@@ -36,6 +38,7 @@ def test_worst_of_two_corners_in_either_order(order):
     assert figures["setup_slack_ns"] == 1.25
     assert figures["hold_slack_ns"] == 0.12
     assert figures["violations"] == 0
+    assert figures["dec_setup_ns"] == 0.41
 
 
 def test_clock_to_output_comes_from_the_slow_corner():
@@ -67,10 +70,18 @@ def test_violations_add_routing_and_antenna():
     SLOW.replace("clock to output ckb 2.2615\n", ""),
     SLOW.replace("antenna violations 0", "antenna violations -1"),
     SLOW.replace("antenna violations 0\n", ""),
+    SLOW.replace("dec setup 0.4100\n", ""),
+    SLOW.replace("dec setup 0.4100", "dec setup nan"),
 ])
 def test_missing_or_garbled_report_fails(text):
     with pytest.raises(FlowError):
         corner_figures(text)
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_dec_setup_is_the_larger_of_two_corners(order):
+    reports = {"slow": SLOW, "fast": FAST.replace("dec setup 0.1500", "dec setup 0.6000")}
+    assert summary({name: reports[name] for name in order}, METRICS)["dec_setup_ns"] == 0.6
 
 
 def test_missing_corner_fails():
