@@ -19,8 +19,9 @@ create_clock -name ckb -period $ckb_period -waveform [list 0.0 $ckb_high] [get_p
 
 # the ring first rises half a bit after drive, and the shortest bit is 8.28 ns (code 0, ff_hot)
 set ckb_first_rise 4.1
-# outputs launched by ckb settle within the 2.3 ns that the co-simulation and the model give them
-set ckb_output_budget 2.3
+# outputs launched by ckb settle within the 2.3 ns that the co-simulation and the model give them,
+# with the 0.1 ns clock uncertainty on top
+set ckb_output_budget 2.4
 
 set_clock_uncertainty -setup 0.1 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
