@@ -7,9 +7,9 @@ module logic_tb;
   localparam int  CODES  = 1024;
   localparam int  SHOWN  = 10;
 
-  // With ideal weights one LSB at the input is 2 (vrefp - vrefn) / 511, because the H dummy
-  // samples vcm, so the full scale is 3.0 V x 512/511.
-  localparam real LSB = 1.5 / 511.0;
+  // With ideal weights one LSB at the input is 2 (vrefp - vrefn) over the H units that take
+  // the input. A hierarchical name cannot set a localparam, so this is a const variable.
+  const real LSB = 1.5 / model.INPUT_UNITS;
 
   // an input this close to a transition (in LSB) may give either code
   localparam real GUARD = 0.05;

@@ -51,64 +51,70 @@ xb top bottom dac_unit128
 .subckt dac_half_h top vin gate_in vcm gate_l rp8 rp7 rp6 rp5 rp4 rp3 rp2 rp1 rp0 rn8 rn7 rn6 rn5 rn4 rn3 rn2 rn1 rn0 rp_dummy vrefp vrefn vdd vss
 * weight 256
 x8 top bottom8 dac_unit256
-xin8 vin gate_in bottom8 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xp8 bottom8 rp8 vrefp vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xn8 bottom8 rn8 vrefn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * weight 128
 x7 top bottom7 dac_unit128
-xin7 vin gate_in bottom7 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xp7 bottom7 rp7 vrefp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xn7 bottom7 rn7 vrefn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * weight 64
 x6 top bottom6 dac_unit64
-xin6 vin gate_in bottom6 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xp6 bottom6 rp6 vrefp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn6 bottom6 rn6 vrefn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * weight 32
 x5 top bottom5 dac_unit32
-xin5 vin gate_in bottom5 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xp5 bottom5 rp5 vrefp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn5 bottom5 rn5 vrefn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * weight 16
 x4 top bottom4 dac_unit16
-xin4 vin gate_in bottom4 vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xp4 bottom4 rp4 vrefp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn4 bottom4 rn4 vrefn vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 * weight 8
 x3 top bottom3 dac_unit8
-xin3 vin gate_in bottom3 vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 xp3 bottom3 rp3 vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn3 bottom3 rn3 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * weight 4
 x2 top bottom2 dac_unit4
-xin2 vin gate_in bottom2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp2 bottom2 rp2 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xn2 bottom2 rn2 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * weight 2
 x1 top bottom1 dac_unit2
-xin1 vin gate_in bottom1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp1 bottom1 rp1 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn1 bottom1 rn1 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * weight 1
 x0 top bottom0 dac_unit1
-xin0 vin gate_in bottom0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp0 bottom0 rp0 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn0 bottom0 rn0 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dummy
-* it samples vcm, so the input sees 511 units against the 512 that the DAC steps span and the
-* full scale clears 3.0 Vpp by 0.2 %
 xdum top bottom_dummy dac_unit1
-xin_dummy vcm gate_l bottom_dummy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp_dummy bottom_dummy rp_dummy vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* input switches on the input
+xin8 vin gate_in bottom8 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xin7 vin gate_in bottom7 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xin6 vin gate_in bottom6 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xin5 vin gate_in bottom5 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xin4 vin gate_in bottom4 vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xin3 vin gate_in bottom3 vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xin2 vin gate_in bottom2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* input switches on vcm
+* Groups 1 and 0 and the dummy sample vcm, so the input sees 508 of the 512 units that the DAC
+* steps span and the full scale is 3.0 x 512/508 = 3.024 Vpp, about 12 mV beyond 1.5 V at each
+* end for the comparator's offset. Group 2 is the next to move here (3.0 x 512/504 Vpp). The
+* model (VCM_GROUPS), the layout (vcm_groups) and scripts/model_parameters.py hold the same set.
+xin1 vcm gate_l bottom1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xin0 vcm gate_l bottom0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xin_dummy vcm gate_l bottom_dummy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends dac_half_h
 
 

@@ -534,12 +534,19 @@ proc line_tap {name x2 y} {
     if {![info exists line_high($name)] || $y > $line_high($name)} { set line_high($name) $y }
 }
 
-# bank columns: the L groups, then the H dummy, which samples vcm and so sits on the L rails,
-# then the H groups
+# H groups whose input switches sample vcm, as in cells/dac_array.spice
+set vcm_groups {1 0 d}
+
+# bank columns: the L groups, then the H groups on vcm, which sit on the L rails, then the
+# H groups on the input
 set bank_order {}
 foreach g $group_order { lappend bank_order [list l $g l] }
-lappend bank_order {h d l}
-foreach g [lrange $group_order 0 end-1] { lappend bank_order [list h $g h] }
+foreach g $group_order {
+    if {$g in $vcm_groups} { lappend bank_order [list h $g l] }
+}
+foreach g $group_order {
+    if {$g ni $vcm_groups} { lappend bank_order [list h $g h] }
+}
 
 # one bank per side: input switches nearest the array, then the vrefn and the vrefp switches
 proc bank {side y0 direction stair_y} {

@@ -26,6 +26,21 @@ module ottsar_model #(
   localparam int CODES = 16;
   localparam int PH = 0, PL = 1, NH = 2, NL = 3;
 
+  // H groups whose input switches sample vcm, one bit a group and bit DUMMY for the dummy,
+  // as in cells/dac_array.spice
+  localparam logic [DUMMY:0] VCM_GROUPS = 10'b10_0000_0011;
+
+  function automatic int input_units();
+    int units = 0;
+    for (int g = 0; g <= DUMMY; g++)
+      if (!VCM_GROUPS[g])
+        units += g == DUMMY ? 1 : 1 << g;
+    return units;
+  endfunction
+
+  // H units that take the input, out of the 512 that the DAC steps span
+  localparam int INPUT_UNITS = input_units();
+
   localparam int PARASITIC_P = 0, PARASITIC_N = 1, OFFSET = 2, NOISE = 3, RECOVERY = 4,
                  DAC_TAU = 5, SAMPLING_OFFSET = 6, TEMPERATURE = 7, SCALARS = 8;
 
@@ -51,6 +66,9 @@ module ottsar_model #(
   real parasitic_p;
   real parasitic_n;
   real sum_of [0:3];
+  // what the H halves track, the input or vcm
+  real on_input [0:3];
+  real on_vcm [0:3];
   real total_p;
   real total_n;
   real switched [0:3][0:511];
@@ -266,9 +284,16 @@ module ottsar_model #(
 
     // switching tables
     for (int h = 0; h < 4; h++) begin
-      sum_of[h] = weight[h][DUMMY];
-      for (int k = 0; k < BITS; k++)
-        sum_of[h] += weight[h][k];
+      sum_of[h] = 0.0;
+      on_input[h] = 0.0;
+      on_vcm[h] = 0.0;
+      for (int g = 0; g <= DUMMY; g++) begin
+        sum_of[h] += weight[h][g];
+        if (VCM_GROUPS[g])
+          on_vcm[h] += weight[h][g];
+        else
+          on_input[h] += weight[h][g];
+      end
       for (int pattern = 0; pattern < 512; pattern++) begin
         switched[h][pattern] = 0.0;
         for (int k = 0; k < BITS; k++)
@@ -333,21 +358,21 @@ module ottsar_model #(
   always @(dn)
     dn_driven <= #(CONTROL_DELAY) dn;
 
-  // Charge conservation on each top plate, which sampled vcm while its H half sampled the
-  // input and its L half and the H dummy sampled vcm. Conversion starts with every H plate
-  // on vrefp and every L plate on vrefn, and the parasitic goes to ground. switched[half][pattern] is the
-  // capacitance of the groups that a pattern of up or dn has moved, tabulated once the
-  // weights are read, because a loop over the groups at every step makes Icarus slow.
-  // These are the settled levels.
+  // Charge conservation on each top plate, which sampled vcm while the H groups outside
+  // VCM_GROUPS sampled the input and every other group sampled vcm. Conversion starts with
+  // every H plate on vrefp and every L plate on vrefn, and the parasitic goes to ground.
+  // switched[half][pattern] is the capacitance of the groups that a pattern of up or dn has
+  // moved, tabulated once the weights are read, because a loop over the groups at every step
+  // makes Icarus slow. These are the settled levels.
   assign top_p = !drive ? VCM
                         : VCM + sampled_noise_p + sampling_offset / 2
-                          + ((sum_of[PH] - weight[PH][DUMMY]) * (VREFP - vinp_held)
-                             + weight[PH][DUMMY] * (VREFP - VCM) + sum_of[PL] * (VREFN - VCM)
+                          + (on_input[PH] * (VREFP - vinp_held)
+                             + on_vcm[PH] * (VREFP - VCM) + sum_of[PL] * (VREFN - VCM)
                              + (VREFP - VREFN) * (switched[PL][up_driven] - switched[PH][dn_driven])) / total_p;
   assign top_n = !drive ? VCM
                         : VCM + sampled_noise_n - sampling_offset / 2
-                          + ((sum_of[NH] - weight[NH][DUMMY]) * (VREFP - vinn_held)
-                             + weight[NH][DUMMY] * (VREFP - VCM) + sum_of[NL] * (VREFN - VCM)
+                          + (on_input[NH] * (VREFP - vinn_held)
+                             + on_vcm[NH] * (VREFP - VCM) + sum_of[NL] * (VREFN - VCM)
                              + (VREFP - VREFN) * (switched[NL][dn_driven] - switched[NH][up_driven])) / total_n;
 
   // inp is top_n and inn is top_p

@@ -9,6 +9,11 @@ UNIT_FARADS = 2.65e-15
 HALVES = ("ph", "pl", "nh", "nl")
 GROUPS = [str(k) for k in range(BITS - 1, -1, -1)] + ["dummy"]
 UNITS = {str(k): 2 ** k for k in range(BITS)} | {"dummy": 1}
+# H groups whose input switches sample vcm, as in cells/dac_array.spice and the model's VCM_GROUPS
+VCM_GROUPS = ("1", "0", "dummy")
+INPUT_UNITS = sum(UNITS[group] for group in GROUPS if group not in VCM_GROUPS)
+# 4 (vrefp - vrefn) = 3.0 Vpp at the pins, widened by the H units that sample vcm
+FULL_SCALE_VPP = 3.0 * sum(UNITS.values()) / INPUT_UNITS
 IDEAL_BIT_PERIOD = 15e-9
 
 

@@ -5,6 +5,11 @@ import math
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from scripts.model_parameters import FULL_SCALE_VPP  # noqa: E402
+
 PERIOD = 200e-9
 FIRST_EDGE = 200e-9
 WARMUP = 2
@@ -12,7 +17,6 @@ SAMPLES = 64
 CYCLES = 31
 AMPLITUDE = 0.75
 PHASE = 0.2
-FULL_SCALE = 3.0
 CODE_DELAY = 12.0e-9
 EDGE = 0.2e-9
 SAMPLE_DELAY = 1.0e-9
@@ -25,7 +29,7 @@ CONTROLLER_DELAY = 1.0e-9
 CLK_MIDPOINT = 0.5e-9
 TRACK_LEAD = TRACK_TIME - CONTROLLER_DELAY
 
-DEFAULT_OUTPUT = Path(__file__).resolve().parent.parent / "benches" / "sampling_codes.inc"
+DEFAULT_OUTPUT = ROOT / "benches" / "sampling_codes.inc"
 
 
 def tone_frequency():
@@ -33,7 +37,7 @@ def tone_frequency():
 
 
 def ideal_code(vdiff):
-    code = math.floor((vdiff + FULL_SCALE / 2) / FULL_SCALE * 1024)
+    code = math.floor((vdiff + FULL_SCALE_VPP / 2) / FULL_SCALE_VPP * 1024)
     return min(max(code, 0), 1023)
 
 

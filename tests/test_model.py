@@ -9,8 +9,8 @@ from scripts import model_parameters as parameters
 from scripts import model_run
 
 UNIT = parameters.UNIT_FARADS
-# the H dummy samples vcm, so 511 units take the input against 1024 on each top plate
-LSB = 1.5 / 511
+INPUT_UNITS = parameters.INPUT_UNITS
+LSB = 1.5 / INPUT_UNITS
 SEARCH = 10
 
 
@@ -53,7 +53,7 @@ def test_ideal_sndr_of_a_full_scale_tone(binary, tmp_path):
 def test_offset_of_one_lsb_moves_every_code_by_one(binary, tmp_path, sign):
     values = parameters.ideal()
     # one input LSB at the comparator
-    values["comparator_offset"] = sign * LSB * 511 / 1024
+    values["comparator_offset"] = sign * LSB * INPUT_UNITS / 1024
     wanted = np.array([40, 300, 511, 512, 700, 980])
     codes, _ = convert(binary, tmp_path, values, centres(wanted))
     assert list(codes) == list(wanted - sign)
@@ -63,7 +63,7 @@ def test_offset_of_one_lsb_moves_every_code_by_one(binary, tmp_path, sign):
 def test_sampling_offset_of_one_lsb_moves_every_code_by_one(binary, tmp_path, sign):
     # top_p above top_n reads as a lower input, since inp is top_n
     values = parameters.ideal()
-    values["sampling_offset"] = sign * LSB * 511 / 1024
+    values["sampling_offset"] = sign * LSB * INPUT_UNITS / 1024
     wanted = np.array([40, 300, 511, 512, 700, 980])
     codes, _ = convert(binary, tmp_path, values, centres(wanted))
     assert list(codes) == list(wanted - sign)
@@ -122,7 +122,7 @@ def test_comparator_noise_spreads_the_codes(binary, tmp_path):
     values = parameters.ideal()
     values["comparator_noise"] = 2e-3
     codes, _ = convert(binary, tmp_path, values, np.full(2000, centres([600])[0]))
-    sigma = 2e-3 * 1024 / 511 / LSB
+    sigma = 2e-3 * 1024 / INPUT_UNITS / LSB
     assert np.std(codes) == pytest.approx(reference_spread(600, sigma, 0.0), rel=0.1)
     quiet, _ = convert(binary, tmp_path, values, np.full(50, centres([600])[0]), noise=False)
     assert np.all(quiet == 600)
@@ -136,7 +136,7 @@ def test_sampled_kt_c_spreads_the_codes(binary, tmp_path):
     values["temperature"] = 300.0
     codes, _ = convert(binary, tmp_path, values, np.full(2000, centres([600])[0]))
     per_side = np.sqrt(1.380649e-23 * 300.0 / (1024 * UNIT / 1000))
-    sigma = np.sqrt(2) * per_side * 1024 / 511 / LSB
+    sigma = np.sqrt(2) * per_side * 1024 / INPUT_UNITS / LSB
     assert np.std(codes) == pytest.approx(reference_spread(600, 0.0, sigma), rel=0.1)
 
 

@@ -5,10 +5,17 @@ from scripts import sampling_stimulus as stimulus
 
 def test_ideal_code_is_offset_binary():
     assert stimulus.ideal_code(0.0) == 512
-    assert stimulus.ideal_code(-1.5) == 0
-    assert stimulus.ideal_code(1.4999) == 1023
     assert stimulus.ideal_code(-0.001) == 511
     assert stimulus.ideal_code(2.0) == 1023
+    assert stimulus.ideal_code(-2.0) == 0
+
+
+def test_ideal_code_spans_the_array_full_scale():
+    # 508 of the 512 H units take the input, so 1.5 V lies 508 LSB from mid-scale
+    assert stimulus.ideal_code(1.4999) == 1019
+    assert stimulus.ideal_code(-1.4999) == 4
+    assert stimulus.ideal_code(1.511) == 1023
+    assert stimulus.ideal_code(-1.511) == 0
 
 
 def test_bit_is_held_through_its_conversion_and_cleared_at_track_request():
