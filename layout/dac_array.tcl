@@ -535,15 +535,13 @@ proc line_tap {name x2 y} {
 }
 
 # H groups whose input switches sample vcm, as in cells/dac_array.spice
-set vcm_groups {1 0 d}
+set vcm_groups {d 0 1}
 
-# bank columns: the L groups, then the H groups on vcm, which sit on the L rails, then the
-# H groups on the input
+# bank columns: the L groups, then the H groups on vcm in the order listed, which sit on the
+# L rails, then the H groups on the input
 set bank_order {}
 foreach g $group_order { lappend bank_order [list l $g l] }
-foreach g $group_order {
-    if {$g in $vcm_groups} { lappend bank_order [list h $g l] }
-}
+foreach g $vcm_groups { lappend bank_order [list h $g l] }
 foreach g $group_order {
     if {$g ni $vcm_groups} { lappend bank_order [list h $g h] }
 }
