@@ -271,11 +271,12 @@ not in these figures, and the flow bench does not report its power.
 Input range and overrange
 -------------------------
 
-The full scale is 3.0 x 512/511 Vpp, because the H dummy unit samples VCM rather than the input, so
-that a 3.0 Vpp input covers every code with the reference at its nominal value. Inputs beyond the
-full scale convert to code 0 or 1023 without wrapping, and valid stays high (logic bench, case
-model_overrange). Each input pin must stay between 0.15 V and 1.65 V, where the bootstrapped
-switches keep every device voltage within 1.95 V.
+The full scale is 3.0 x 512/508 = 3.024 Vpp, because the H dummy unit and the H groups of one and two
+units sample VCM rather than the input. A 3.0 Vpp input therefore covers every code with the
+reference at its nominal value and leaves about 12 mV at each end for the comparator's offset,
+referred to the input. Inputs beyond the full scale convert to code 0 or 1023 without wrapping,
+and valid stays high (logic bench, case model_overrange). Each input pin must stay between 0.15 V
+and 1.65 V, where the bootstrapped switches keep every device voltage within 1.95 V.
 
 Using the model
 ---------------

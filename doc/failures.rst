@@ -355,6 +355,21 @@ Stale device cells in the layout build
    rebuild after an edit of the unit cell kept the old strip beside the new one. The layout target now
    empties that folder first.
 
+Group 1 beside the floating L dummy
+   When the H groups of one and two units moved to vcm, their bank columns first followed the L
+   dummy's in the order group 1, group 0, H dummy. The linearity bench at tt then read DNL up to
+   0.259 LSB and INL up to 0.302 LSB over its 20 seeds, against 0.202 and 0.160 LSB for the
+   previous array in the same bench, and a unit spread of 2.6 to 2.8 % against 0.44 to 0.63 %
+   (``signoff sim signoff/ottsar.toml linearity --corner tt``, extracted), and the dynamic bench
+   read an SNDR of 58.83 dB at tt. ph1 read 6.12 fF and nh1
+   6.34 fF in every seed, 0.35 and 0.58 fF above their share, while dac_weights saw no such error
+   (0.0248 LSB at tt). The block runs drive an H group from vrefn and leave the L dummy open, since
+   it has no switch to the quiet vrefp, so the floating dummy passed the drive of the column beside
+   it on to its top plate. In a conversion that dummy sits on vrefn, and the error existed only in
+   the measurement. The H dummy's column now follows the L dummy's again, with groups 0 and 1 after
+   it. A hand run of the same block-run deck on the new extraction gave 5.767 and 5.760 fF, the
+   linearity bench read 0.198 and 0.181 LSB, and the dynamic bench 59.06 dB.
+
 Full scale read from integer codes
    On the extracted array every level converted on an exact line, 66 codes apart, and fs_range_vpp
    read 2.9996 Vpp at every corner, below the 3.0 Vpp row. Sixteen integer codes over 2.9 V fix the

@@ -64,10 +64,13 @@ clean in the KLayout deck and in Magic's full rules, LVS matched, and a largest 
 error of 0.019 to 0.032 LSB over the three corners (extracted, capacitance only; limit 0.06). Its area
 is 65,426 um2. Whole rows hold the 256- and 128-unit groups, and one row pair of each half holds the
 smaller groups, so that a row carries one bottom-plate track rather than one for every group. Each
-half then carries 1.45 pF of bottom-plate wiring. The H dummy samples vcm, so the input sees 511 units
-against the 512 that the DAC steps span, and the full scale is 3.0 x 512/511 Vpp by design. The five
-planted faults in tests/faults/ were caught in that run, by LVS, delay_monotonic, dnl, logic_bench
-and sndr.
+half then carries 1.45 pF of bottom-plate wiring. The five planted faults in tests/faults/ were
+caught in that run, by LVS, delay_monotonic, dnl, logic_bench and sndr.
+
+The H dummy and the H groups of one and two units now sample vcm, so the input sees 508 units
+against the 512 that the DAC steps span, and the full scale is 3.0 x 512/508 = 3.024 Vpp by design,
+about 12 mV beyond 1.5 V at each end for the comparator's offset. The table above comes from the
+array of commit ac2ed45, in which only the H dummy sampled vcm (3.0 x 512/511 Vpp, hence 3.006).
 
 The first-state reading of the sampling network, taken 2.5 ns after drive with the array at its first
 test state, gives 59.1, 38.9 and 60.1 dB. It is printed as a diagnostic (sfdr_first_state_db), because
