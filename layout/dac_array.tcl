@@ -534,7 +534,9 @@ proc line_tap {name x2 y} {
     if {![info exists line_high($name)] || $y > $line_high($name)} { set line_high($name) $y }
 }
 
-# H groups whose input switches sample vcm, as in cells/dac_array.spice
+# H groups whose input switches sample vcm, as in cells/dac_array.spice. Keep the H dummy first,
+# beside the L dummy: the weight runs of the H groups leave the L dummy open, and an open plate
+# passes the drive of the column beside it on to the top plate.
 set vcm_groups {d 0 1}
 
 # bank columns: the L groups, then the H groups on vcm in the order listed, which sit on the
