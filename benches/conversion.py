@@ -30,7 +30,7 @@ SEARCH_CONVERSIONS = 9
 LEVELS = 16
 # one level beyond each end of the full scale, converted after the 16 and kept out of the fits
 OVERRANGE = (1.6, -1.6)
-FULL_SCALE_VPP = 3.0
+INPUT_SPAN_VPP = 3.0
 # the full scale must clear 3.0 Vpp at each end by the comparator's worst offset at the input
 # over 20 mismatch seeds, which the comparator_offset row holds to the same figure
 SOURCE_OHMS = 100
@@ -254,7 +254,7 @@ def figures(raw, vdd, vrefp, vrefn, schedule, first_level, plates=(HIGH_PLATE, L
         "fit_gain": ratio,
         "fs_range_vpp": measure.held_full_scale_vpp(applied[kept], held_levels),
         "fs_range_codes_vpp": measure.full_scale_vpp(ratio),
-        "fs_margin_mv": measure.full_scale_margin(ends, FULL_SCALE_VPP) * 1e3,
+        "fs_margin_mv": measure.full_scale_margin(ends, INPUT_SPAN_VPP) * 1e3,
         "fit_offset_code": offset,
         "overrange_low_code": int(codes[LEVELS + int(np.argmin(OVERRANGE))]),
         "overrange_high_code": int(codes[LEVELS + int(np.argmax(OVERRANGE))]),

@@ -22,7 +22,7 @@ RECORD = 4096
 # the largest prime below RECORD / 2
 CYCLES = 2039
 LEVEL_DBFS = -0.5
-FULL_SCALE_VPP = 3.0
+FULL_SCALE_VPP = parameters.FULL_SCALE_VPP
 # the search ends after nine conversions, and the record starts well after it
 SETTLE = 16
 
