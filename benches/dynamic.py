@@ -82,8 +82,11 @@ def main():
           f"offset {values['comparator_offset'] * 1e3:+.4f} mV; recovery {values['comparator_recovery'] * 1e9:.3f} ns")
     print(f"# kT/C at {values['temperature']:.2f} K; dac settling tau {values['dac_tau'] * 1e9:.3f} ns; "
           f"sampling offset {values['sampling_offset'] * 1e3:+.3f} mV")
-    print(f"# tbit {' '.join(f'{values[name] * 1e9:.2f}' for name in parameters.DELAY_NAMES)} ns, "
+    print(f"# tbit {' '.join(f'{period * 1e9:.2f}' for period in parameters.bit_periods(values))} ns, "
           f"delay code {delay_code}")
+    print(f"# ckb high {' '.join(f'{values[name] * 1e9:.2f}' for name in parameters.HIGH_NAMES)} ns")
+    print(f"# drive {values['clk_to_drive'] * 1e9:.3f} ns after clk, "
+          f"{values['track_req_to_drive'] * 1e9:.3f} ns after track_req")
     print(f"# largest spur in bin {report['spur_bin']}")
     print("# cpu " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in cpu.items())
           + f", total {cpu_seconds():.1f} s")

@@ -96,11 +96,16 @@ xm_switch6_2 plate6_2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2
 xm_cap6_3 plate6_3 ring6 plate6_3 vss sky130_fd_pr__nfet_01v8 w=6.8 l=0.5 ad=1.972 as=1.972 pd=14.18 ps=14.18
 xm_switch6_3 plate6_3 code3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
+* pulse from two taps
+* raw is high from the fall of ring6 until ring4 rises five stages later, about 5/14 of the bit
+xm_raw_p1 raw_a ring6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm_raw_p2 raw ring4 raw_a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm_raw_n1 raw ring6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_raw_n2 raw ring4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * output gate
 * hold stays high until a pulse in progress has ended, so a stop by ring_en or drive
 * either finishes the current ckb pulse or blocks the next one whole
-xm_raw_p raw ring6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm_raw_n raw ring6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_enable_p1 enable_n ring_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_enable_p2 enable_n drive vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_enable_n1 enable_n ring_en enable_a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

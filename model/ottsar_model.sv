@@ -5,9 +5,6 @@ module ottsar_model #(
   parameter real   VREFP          = 1.275,
   parameter real   VREFN          = 0.525,
   parameter real   VCM            = 0.9,
-  parameter real   DRIVE_DELAY    = 1.0,
-  // a positive value replaces the tbit table at every code
-  parameter real   BIT_PERIOD     = 0.0,
   parameter real   CONTROL_DELAY  = 2.3,
   parameter int    SEED           = 1
 ) (
@@ -27,7 +24,8 @@ module ottsar_model #(
   localparam int PH = 0, PL = 1, NH = 2, NL = 3;
 
   localparam int PARASITIC_P = 0, PARASITIC_N = 1, OFFSET = 2, NOISE = 3, RECOVERY = 4,
-                 DAC_TAU = 5, SAMPLING_OFFSET = 6, TEMPERATURE = 7, SCALARS = 8;
+                 DAC_TAU = 5, SAMPLING_OFFSET = 6, TEMPERATURE = 7, CLK_TO_DRIVE = 8,
+                 TRACK_REQ_TO_DRIVE = 9, SCALARS = 10;
 
   localparam real BOLTZMANN = 1.380649e-23;
   // the comparator bench's recovery criterion: a 0.375 V step, then a 0.25 LSB residue
@@ -55,11 +53,14 @@ module ottsar_model #(
   real total_n;
   real switched [0:3][0:511];
 
-  // comparator, delay line and dac, in volts and ns
+  // comparator, delay line, phases and dac, in volts and ns
   real comparator_offset;
   real comparator_noise;
   real recovery_tau;
-  real tbit [0:CODES-1];
+  real ckb_high [0:CODES-1];
+  real ckb_low [0:CODES-1];
+  real clk_to_drive;
+  real track_req_to_drive;
   real dac_tau;
   real sampling_offset;
   real temperature;
@@ -99,9 +100,10 @@ module ottsar_model #(
   // parameter file
   // One name and value a line, in SI units: ph8 to ph0 and ph_dummy for each half (ph, pl,
   // nh, nl), parasitic_p and parasitic_n, comparator_offset, comparator_noise,
-  // comparator_recovery, tbit0 to tbit15, dac_tau, sampling_offset and temperature. Lines
-  // starting with # are comments. The simulation stops on a missing file, an unknown,
-  // repeated or missing name, or a value outside its range.
+  // comparator_recovery, ckb_high0 to ckb_high15, ckb_low0 to ckb_low15, clk_to_drive,
+  // track_req_to_drive, dac_tau, sampling_offset and temperature. Lines starting with # are
+  // comments. The simulation stops on a missing file, an unknown, repeated or missing name,
+  // or a value outside its range.
 
   // if chains, because Icarus compiles a case on strings wrongly
   function automatic int half_index(input string prefix);
@@ -141,20 +143,27 @@ module ottsar_model #(
       return SAMPLING_OFFSET;
     if (name == "temperature")
       return TEMPERATURE;
+    if (name == "clk_to_drive")
+      return CLK_TO_DRIVE;
+    if (name == "track_req_to_drive")
+      return TRACK_REQ_TO_DRIVE;
     return -1;
   endfunction
 
-  function automatic int tbit_index(input string name);
+  // the code of a name made of prefix and a delay code without leading zeros, else -1
+  function automatic int code_index(input string name, input string prefix);
     int number;
-    if (name.len() < 5 || name.len() > 6 || name.substr(0, 3) != "tbit")
+    int first;
+    first = prefix.len();
+    if (name.len() < first + 1 || name.len() > first + 2 || name.substr(0, first - 1) != prefix)
       return -1;
     number = 0;
-    for (int i = 4; i < name.len(); i++) begin
+    for (int i = first; i < name.len(); i++) begin
       if (name[i] < "0" || name[i] > "9")
         return -1;
       number = 10 * number + (name[i] - "0");
     end
-    if (name.len() == 6 && name[4] == "0")
+    if (name.len() == first + 2 && name[first] == "0")
       return -1;
     return number < CODES ? number : -1;
   endfunction
@@ -166,6 +175,7 @@ module ottsar_model #(
       NOISE:                    return value >= 0.0 && value < 0.1;
       RECOVERY, DAC_TAU:        return value >= 0.0 && value < 1e-6;
       TEMPERATURE:              return value >= 0.0 && value < 1000.0;
+      CLK_TO_DRIVE, TRACK_REQ_TO_DRIVE: return value > 0.0 && value < 1e-6;
       default:                  return 1'b0;
     endcase
   endfunction
@@ -185,7 +195,8 @@ module ottsar_model #(
     int    index;
     bit    seen [0:3][0:DUMMY];
     bit    seen_scalar [0:SCALARS-1];
-    bit    seen_tbit [0:CODES-1];
+    bit    seen_high [0:CODES-1];
+    bit    seen_low [0:CODES-1];
 
     if (!$value$plusargs("ottsar_model_parameters=%s", file))
       file = PARAMETER_FILE;
@@ -198,8 +209,10 @@ module ottsar_model #(
         seen[h][g] = 1'b0;
     for (int i = 0; i < SCALARS; i++)
       seen_scalar[i] = 1'b0;
-    for (int i = 0; i < CODES; i++)
-      seen_tbit[i] = 1'b0;
+    for (int i = 0; i < CODES; i++) begin
+      seen_high[i] = 1'b0;
+      seen_low[i]  = 1'b0;
+    end
     line_number = 0;
     while ($fgets(line, fd)) begin
       line_number++;
@@ -220,14 +233,25 @@ module ottsar_model #(
         continue;
       end
 
-      index = tbit_index(name);
+      index = code_index(name, "ckb_high");
       if (index >= 0) begin
-        if (seen_tbit[index])
+        if (seen_high[index])
           $fatal(1, "ottsar_model: %s line %0d repeats %s", file, line_number, name);
         if (!(value > 0.0 && value < 1e-6))
-          $fatal(1, "ottsar_model: %s line %0d gives %s an impossible period", file, line_number, name);
-        seen_tbit[index] = 1'b1;
-        tbit[index] = 1e9 * value;
+          $fatal(1, "ottsar_model: %s line %0d gives %s an impossible time", file, line_number, name);
+        seen_high[index] = 1'b1;
+        ckb_high[index] = 1e9 * value;
+        continue;
+      end
+
+      index = code_index(name, "ckb_low");
+      if (index >= 0) begin
+        if (seen_low[index])
+          $fatal(1, "ottsar_model: %s line %0d repeats %s", file, line_number, name);
+        if (!(value > 0.0 && value < 1e-6))
+          $fatal(1, "ottsar_model: %s line %0d gives %s an impossible time", file, line_number, name);
+        seen_low[index] = 1'b1;
+        ckb_low[index] = 1e9 * value;
         continue;
       end
 
@@ -251,9 +275,12 @@ module ottsar_model #(
     for (int i = 0; i < SCALARS; i++)
       if (!seen_scalar[i])
         $fatal(1, "ottsar_model: %s lacks scalar parameter %0d", file, i);
-    for (int i = 0; i < CODES; i++)
-      if (!seen_tbit[i])
-        $fatal(1, "ottsar_model: %s lacks tbit%0d", file, i);
+    for (int i = 0; i < CODES; i++) begin
+      if (!seen_high[i])
+        $fatal(1, "ottsar_model: %s lacks ckb_high%0d", file, i);
+      if (!seen_low[i])
+        $fatal(1, "ottsar_model: %s lacks ckb_low%0d", file, i);
+    end
 
     parasitic_p       = scalar[PARASITIC_P];
     parasitic_n       = scalar[PARASITIC_N];
@@ -263,6 +290,8 @@ module ottsar_model #(
     dac_tau           = 1e9 * scalar[DAC_TAU];
     sampling_offset   = scalar[SAMPLING_OFFSET];
     temperature       = scalar[TEMPERATURE];
+    clk_to_drive       = 1e9 * scalar[CLK_TO_DRIVE];
+    track_req_to_drive = 1e9 * scalar[TRACK_REQ_TO_DRIVE];
 
     // switching tables
     for (int h = 0; h < 4; h++) begin
@@ -305,23 +334,38 @@ module ottsar_model #(
   end
 
   // phases
-  assign #(DRIVE_DELAY) drive = !track_req;
+  // drive rises after a clk edge that has lowered track_req, and falls after track_req rises.
+  initial drive = 1'b0;
+
+  always @(posedge clk)
+    fork
+      begin
+        #(clk_to_drive);
+        if (!track_req)
+          drive = 1'b1;
+      end
+    join_none
+
+  always @(posedge track_req)
+    drive <= #(track_req_to_drive) 1'b0;
 
   // bit clock
-  // The ring first rises half a bit after it is enabled and always completes a high phase.
-  function automatic real bit_period();
-    return BIT_PERIOD > 0.0 ? BIT_PERIOD : tbit[code];
-  endfunction
-
+  // The ring first rises half a bit after it is enabled, then gives the measured high and low
+  // times of the current code. A stop while ckb is high completes the pulse, and a stop while
+  // it is low ends the ring at once.
   always begin : ring
-    real period;
     ckb = 1'b0;
     wait (ring_en && drive);
-    period = bit_period();
-    #(period / 2);
-    if (ring_en && drive) begin
+    #((ckb_high[code] + ckb_low[code]) / 2);
+    while (ring_en && drive) begin
       ckb = 1'b1;
-      #(period / 2);
+      #(ckb_high[code]);
+      ckb = 1'b0;
+      fork : low_phase
+        #(ckb_low[code]);
+        wait (!(ring_en && drive));
+      join_any
+      disable low_phase;
     end
   end
 

@@ -28,12 +28,24 @@ DRIVER_PORTS = ([f"up{k}" for k in range(BITS - 1, -1, -1)] + [f"dn{k}" for k in
                                for k in range(BITS - 1, -1, -1)] + ["rp_dum", "rn_dum", "vdd", "vss"])
 
 COMPARATOR_DECK = ROOT / "benches" / "comparator.sp"
-# the comparator bench's residue, 0.25 LSB at the comparator, also ends the dac settling
+# the comparator bench's residue, 0.25 LSB at the comparator
 SETTLED_V = 0.37e-3
 CODES = parameters.CODES
-STEP_EDGE = 14e-9
-STEP_STOP = 26e-9
 ZERO_CELSIUS = 273.15
+
+# phases run: one clk edge, then track_req rises
+PHASES_EDGE = 3e-9
+PHASES_REQUEST = 40e-9
+PHASES_STOP = 50e-9
+
+# step run: up8 first, then dn7 to dn0, so that the residue halves at every step as in a
+# conversion and the comparator stays near balance
+STEP_EDGE = 14e-9
+STEP_SPACING = 10e-9
+STEP_GROUPS = list(range(BITS - 1, -1, -1))
+STEP_STOP = STEP_EDGE + len(STEP_GROUPS) * STEP_SPACING
+# each group is timed to this share of its own step, about 5 %
+SETTLED_SHARE = math.exp(-3)
 
 
 class BlockRunError(RuntimeError):
@@ -290,14 +302,18 @@ def measure_comparator(header, netlist, work):
 # delay line
 
 def write_delay_deck(path, header, netlist):
-    """Bit period at every code, from the second to the third rise of ckb.
+    """ckb high and low time at every code, from the second rise of ckb to the third.
 
     Each code's run stops a little after its third rise, estimated from the code below, and
     runs again to 160 ns if the rise is not there.
     """
     codes = [f"vcode{bit} code{bit} 0 0" for bit in range(3, -1, -1)]
+    measures = ["    let second = -1", "    let fall = -1", "    let third = -1",
+                "    meas tran second when v(ckb)=$&level rise=2",
+                "    meas tran fall when v(ckb)=$&level fall=2",
+                "    meas tran third when v(ckb)=$&level rise=3"]
     deck = "\n".join([
-        "ottsar block run, delay line bit period at every code",
+        "ottsar block run, delay line ckb high and low time at every code",
         f".include {header}",
         f".include {netlist}",
         "",
@@ -335,24 +351,22 @@ def write_delay_deck(path, header, netlist):
         "  alter vcode2 dc = supply * (floor(code / 4) % 2)",
         "  alter vcode3 dc = supply * (floor(code / 8) % 2)",
         "  let stop = 8n + 2.5 * (estimate + 3n)",
-        "  tran 0.05n $&stop",
-        "  let second = -1",
+        "  let attempt = 0",
         "  let third = -1",
-        "  meas tran second when v(ckb)=$&level rise=2",
-        "  meas tran third when v(ckb)=$&level rise=3",
-        "  if third < 0",
-        "    tran 0.05n 160n",
-        "    let second = -1",
-        "    let third = -1",
-        "    meas tran second when v(ckb)=$&level rise=2",
-        "    meas tran third when v(ckb)=$&level rise=3",
+        "  while attempt < 2 and third < 0",
+        "    tran 0.05n $&stop",
+        *measures,
+        "    let stop = 160n",
+        "    let attempt = attempt + 1",
         "  end",
-        "  let period = third - second",
-        "  if second < 0",
-        "    let period = -1",
+        "  let high = fall - second",
+        "  let low = third - fall",
+        "  if second < 0 or fall < 0 or third < 0",
+        "    let high = -1",
+        "    let low = -1",
         "  end",
-        "  echo \"tbit_at_code $&code $&period\"",
-        "  let estimate = period",
+        "  echo \"ckb_at_code $&code $&high $&low\"",
+        "  let estimate = high + low",
         "  let code = code + 1",
         "end",
         ".endc",
@@ -363,24 +377,26 @@ def write_delay_deck(path, header, netlist):
 
 
 def read_delay(log):
-    """Bit periods in seconds at codes 0 to 15 from the `tbit_at_code code seconds` lines."""
-    periods = {}
+    """ckb high and low time in seconds at codes 0 to 15 from the `ckb_at_code code high low` lines."""
+    times = {}
     for line in log.splitlines():
         words = line.split()
-        if not words or words[0] != "tbit_at_code":
+        if not words or words[0] != "ckb_at_code":
             continue
         try:
-            code, period = int(float(words[1])), float(words[2])
+            code, high, low = int(float(words[1])), float(words[2]), float(words[3])
         except (IndexError, ValueError):
             raise BlockRunError(f"unreadable line {line!r}") from None
-        if len(words) != 3 or not 0 <= code < CODES or code in periods:
+        if len(words) != 4 or not 0 <= code < CODES or code in times:
             raise BlockRunError(f"bad delay line {line!r}")
-        if not 1e-9 < period < 1e-6:
-            raise BlockRunError(f"no bit period at code {code} ({period:g} s)")
-        periods[code] = period
-    if len(periods) != CODES:
-        raise BlockRunError(f"{len(periods)} bit periods read, {CODES} expected")
-    return {f"tbit{code}": periods[code] for code in range(CODES)}
+        for name, value in (("high", high), ("low", low)):
+            if not 0.3e-9 < value < 1e-6:
+                raise BlockRunError(f"no ckb {name} time at code {code} ({value:g} s)")
+        times[code] = (high, low)
+    if len(times) != CODES:
+        raise BlockRunError(f"{len(times)} codes read, {CODES} expected")
+    values = {f"ckb_high{code}": times[code][0] for code in range(CODES)}
+    return values | {f"ckb_low{code}": times[code][1] for code in range(CODES)}
 
 
 def measure_delay(header, netlist, work):
@@ -389,58 +405,158 @@ def measure_delay(header, netlist, work):
     return read_delay(run_ngspice(deck, work, "delay_line"))
 
 
-# dac settling and sampling offset
+# phases
 
-def write_step_deck(path, header, netlist):
-    """One bit 8 step of the array with its driver, from a zero input after sampling.
+FRONT_END = [
+    "xbias vrefp vrefn vcm ibias_cmp ibias_dl vdd 0 bias",
+    "xboot_p vinp gate_p track vdd 0 bootstrap",
+    "xboot_n vinn gate_n track vdd 0 bootstrap",
+    "xboot_l vcm gate_l track vdd 0 bootstrap",
+    "xboot_cm vcm gate_cm track_top vdd 0 bootstrap",
+    "xphases clk track_req track_top track drive vdd 0 phases",
+    *wrap(DRIVER_PORTS[:-2] + ["vdd", "0", "dac_driver"], "xdriver"),
+]
 
-    The top-plate difference is saved, so that the level that sampling left and the
-    settling time to SETTLED_V are read from the waveform.
+SUPPLIES_AND_INPUTS = [
+    "vdd vdd 0 {vdd}",
+    "vrefp_source vrefp_source 0 {vrefp}",
+    "rrefp vrefp_source vrefp 100",
+    "vrefn_source vrefn_source 0 {vrefn}",
+    "rrefn vrefn_source vrefn 100",
+    "vin_source vin_source 0 {vcmi}",
+    "rinp vin_source vinp 100",
+    "rinn vin_source vinn 100",
+]
+
+WIRE_LOADS = [
+    "* wire loads between blocks as at the top level",
+    "cw_clk clk 0 10f",
+    "cw_track track 0 15f",
+    "cw_track_top track_top 0 10f",
+    "cw_drive drive 0 15f",
+    "cw_ckb ckb 0 15f",
+    "cw_dec dec 0 5f",
+]
+
+
+def write_phases_deck(path, header, netlist):
+    """drive after one clk edge and after track_req rises, with the loads of the top level.
+
+    The delay line is stopped and the array left out; drive and track see their own gates.
     """
-    selects = [f"v{name} {name} 0 0" for name in DRIVER_PORTS[:2 * BITS] if name != "up8"]
-    edge = STEP_EDGE * 1e9
+    edge = PHASES_EDGE * 1e9
+    request = PHASES_REQUEST * 1e9
+    selects = [f"v{name} {name} 0 0" for name in DRIVER_PORTS[:2 * BITS]]
     deck = [
-        "ottsar block run, a bit 8 step of the dac array with its driver",
+        "ottsar block run, phases from clk and track_req to drive",
         f".include {header}",
         f".include {netlist}",
         "",
-        "vdd vdd 0 {vdd}",
-        "vrefp_source vrefp_source 0 {vrefp}",
-        "rrefp vrefp_source vrefp 100",
-        "vrefn_source vrefn_source 0 {vrefn}",
-        "rrefn vrefn_source vrefn 100",
-        "vin_source vin_source 0 {vcmi}",
-        "rinp vin_source vinp 100",
-        "rinn vin_source vinn 100",
+        *SUPPLIES_AND_INPUTS,
         "",
-        "* one clk edge, track_req 1 ns after it, then up8 with a 0.2 ns edge",
+        "* clk with a 1 ns edge, track_req falling 1 ns later as the controller lowers it",
+        f"vclk clk_source 0 pwl(0 0 {edge - 1:g}n 0 {edge:g}n {{vdd}})",
+        "rclk clk_source clk 100",
+        f"vtrack_req track_req 0 pwl(0 {{vdd}} {edge:g}n {{vdd}} {edge + 0.2:g}n 0 "
+        f"{request:g}n 0 {request + 0.2:g}n {{vdd}})",
+        *selects,
+        "vring_en ring_en 0 0",
+        "vcode code 0 0",
+        "",
+        *FRONT_END,
+        "xdelay ring_en drive code code code code ckb ibias_dl vdd 0 delay_line",
+        "xcomp vcm vcm ckb dec ibias_cmp vdd 0 comparator",
+        "",
+        *WIRE_LOADS,
+        "",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=10",
+        "option klu",
+        "let level = @vdd[dc] / 2",
+        f"tran 0.01n {PHASES_STOP * 1e9:g}n",
+        "let clk_at = -1",
+        "let rise_at = -1",
+        "let request_at = -1",
+        "let fall_at = -1",
+        "meas tran clk_at when v(clk)=$&level rise=1",
+        "meas tran rise_at when v(drive)=$&level rise=1",
+        f"meas tran request_at when v(track_req)=$&level rise=1 td={request - 5:g}n",
+        "meas tran fall_at when v(drive)=$&level fall=1",
+        "let clk_to_drive_ns = (rise_at - clk_at) * 1e9",
+        "let track_req_to_drive_ns = (fall_at - request_at) * 1e9",
+        "if clk_at < 0 or rise_at < 0 or request_at < 0 or fall_at < 0",
+        "  echo \"phases: an edge is missing\"",
+        "  let clk_to_drive_ns = -1",
+        "  let track_req_to_drive_ns = -1",
+        "end",
+        "echo clk_to_drive_ns = $&clk_to_drive_ns",
+        "echo track_req_to_drive_ns = $&track_req_to_drive_ns",
+        ".endc",
+        ".end",
+        "",
+    ]
+    path.write_text("\n".join(deck))
+
+
+def read_phases(log):
+    """clk to drive rising and track_req to drive falling, in seconds."""
+    found = printed_figures(log, ["clk_to_drive_ns", "track_req_to_drive_ns"])
+    for name, value in found.items():
+        if not 0.05 < value < 50:
+            raise BlockRunError(f"{name} = {value:g} is no delay")
+    return {"clk_to_drive": found["clk_to_drive_ns"] * 1e-9,
+            "track_req_to_drive": found["track_req_to_drive_ns"] * 1e-9}
+
+
+def measure_phases(header, netlist, work):
+    deck = work / "phases.sp"
+    write_phases_deck(deck, header, netlist)
+    return read_phases(run_ngspice(deck, work, "phases"))
+
+
+# dac settling and sampling offset
+
+def step_edges():
+    """Driver input and edge time of each step, in the order of STEP_GROUPS."""
+    return [(f"up{group}" if index == 0 else f"dn{group}", STEP_EDGE + index * STEP_SPACING)
+            for index, group in enumerate(STEP_GROUPS)]
+
+
+def write_step_deck(path, header, netlist):
+    """Steps of every group of the array with its driver, in turn, from a zero input after sampling.
+
+    The top-plate difference is saved, so that the level that sampling left and each group's
+    settling are read from the waveform.
+    """
+    edges = step_edges()
+    stepped = {name for name, _ in edges}
+    selects = [f"v{name} {name} 0 0" for name in DRIVER_PORTS[:2 * BITS] if name not in stepped]
+    steps = [f"v{name} {name} 0 pwl(0 0 {at * 1e9 - 0.1:g}n 0 {at * 1e9 + 0.1:g}n {{vdd}})"
+             for name, at in edges]
+    deck = [
+        "ottsar block run, a step of every group of the dac array with its driver",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        *SUPPLIES_AND_INPUTS,
+        "",
+        "* one clk edge, track_req 1 ns after it, then a step of each group with a 0.2 ns edge",
         "vclk clk_source 0 pwl(0 0 2n 0 3n {vdd})",
         "rclk clk_source clk 100",
         "vtrack_req track_req 0 pwl(0 {vdd} 3n {vdd} 3.2n 0)",
-        f"vup8 up8 0 pwl(0 0 {edge - 0.1:g}n 0 {edge + 0.1:g}n {{vdd}})",
+        *steps,
         *selects,
         "vckb ckb 0 0",
         "",
-        "xbias vrefp vrefn vcm ibias_cmp ibias_dl vdd 0 bias",
-        "xboot_p vinp gate_p track vdd 0 bootstrap",
-        "xboot_n vinn gate_n track vdd 0 bootstrap",
-        "xboot_l vcm gate_l track vdd 0 bootstrap",
-        "xboot_cm vcm gate_cm track_top vdd 0 bootstrap",
-        "xphases clk track_req track_top track drive vdd 0 phases",
-        *wrap(DRIVER_PORTS[:-2] + ["vdd", "0", "dac_driver"], "xdriver"),
+        *FRONT_END,
         *wrap(["top_p", "top_n", "vinp", "vinn", "vcm", "vrefp", "vrefn", "gate_p", "gate_n",
                "gate_l", "gate_cm"] + DRIVER_PORTS[2 * BITS + 1:-2] + ["vdd", "0", "dac_array"],
               "xdac"),
         "xcomp top_n top_p ckb dec ibias_cmp vdd 0 comparator",
         "xdl_mirror ibias_dl ibias_dl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "",
-        "* wire loads between blocks as at the top level",
-        "cw_clk clk 0 10f",
-        "cw_track track 0 15f",
-        "cw_track_top track_top 0 10f",
-        "cw_drive drive 0 15f",
-        "cw_ckb ckb 0 15f",
-        "cw_dec dec 0 5f",
+        *WIRE_LOADS,
         "",
         ".control",
         "set num_threads=1",
@@ -456,44 +572,67 @@ def write_step_deck(path, header, netlist):
     path.write_text("\n".join(deck))
 
 
-def settling_tau(time, difference, edge=STEP_EDGE, settled=SETTLED_V):
-    """Time constant that takes the step to settled in the time it took, from the edge.
-
-    The final level is the mean of the last 3 ns. The settling time runs from the edge to
-    the last sample further than settled from it, interpolated to the crossing.
-    """
+def check_waveform(time, difference):
     time = np.asarray(time, dtype=float)
     difference = np.asarray(difference, dtype=float)
     if time.size < 10 or time.size != difference.size or not np.all(np.isfinite(difference)):
         raise BlockRunError("the step waveform is empty or broken")
-    if not time[0] < edge < time[-1] - 4e-9:
-        raise BlockRunError("the step waveform does not span the edge and 4 ns after it")
-    tail = time >= time[-1] - 3e-9
+    if np.any(np.diff(time) <= 0):
+        raise BlockRunError("the step waveform's time does not grow")
+    return time, difference
+
+
+def settling_tau(time, difference, edge, end, share=SETTLED_SHARE):
+    """Time constant of one step from the edge to end, and the step's size.
+
+    The final level is the mean of the last 0.5 ns before end, and it must move by less than
+    a tenth of share of the step over the last 1 ns. The settling time runs from the edge to
+    the last sample further than share of the step from that level, interpolated to the
+    crossing, and the time constant takes the step to share in that time. A delay before the
+    step moves therefore counts into the constant.
+    """
+    time, difference = check_waveform(time, difference)
+    if not (time[0] < edge and edge + 4e-9 < end <= time[-1] + 1e-15):
+        raise BlockRunError(f"the step waveform does not span the step at {edge * 1e9:g} ns")
+    if not 0 < share < 0.5:
+        raise BlockRunError(f"share {share} is not between 0 and 0.5")
+    inside = (time > edge) & (time <= end)
+    tail = inside & (time >= end - 0.5e-9)
     final = float(np.mean(difference[tail]))
     before = float(np.interp(edge, time, difference))
     step = abs(final - before)
-    if not step > 10 * settled:
-        raise BlockRunError(f"the step is {step * 1e3:.3f} mV, too small to time")
+    band = share * step
+    if not step > 0:
+        raise BlockRunError("the group does not step")
+    drift = np.interp(end, time, difference) - np.interp(end - 1e-9, time, difference)
+    if abs(drift) > band / 10:
+        raise BlockRunError(f"the step at {edge * 1e9:g} ns still moves by {drift * 1e3:.4f} mV "
+                            "in its last ns")
     error = np.abs(difference - final)
-    after = np.nonzero(time > edge)[0]
-    outside = after[error[after] > settled]
+    outside = np.nonzero(inside & (error > band))[0]
     if outside.size == 0:
-        raise BlockRunError("the step never leaves the settled band")
+        raise BlockRunError("the step never leaves its settled band")
     last = outside[-1]
-    if last + 1 >= time.size or np.any(tail[: last + 1] & (error[: last + 1] > settled)):
-        raise BlockRunError("the step has not settled by the end of the run")
+    if time[last] >= end - 1e-9:
+        raise BlockRunError(f"the step at {edge * 1e9:g} ns has not settled {end * 1e9:g} ns")
     t0, t1 = time[last], time[last + 1]
     e0, e1 = error[last], error[last + 1]
-    crossing = t0 + (e0 - settled) * (t1 - t0) / (e0 - e1)
-    return (crossing - edge) / math.log(step / settled), step
+    crossing = t0 + (e0 - band) * (t1 - t0) / (e0 - e1)
+    return (crossing - edge) / math.log(1 / share), step
+
+
+def group_settling(time, difference):
+    """Time constant and step of each group of STEP_GROUPS, each up to the next step."""
+    result = {}
+    for index, (_, edge) in enumerate(step_edges()):
+        end = edge + STEP_SPACING
+        result[STEP_GROUPS[index]] = settling_tau(time, difference, edge, end)
+    return result
 
 
 def sampling_offset(time, difference, edge=STEP_EDGE, settled=SETTLED_V):
-    """top_p - top_n just before the step, which sampled a zero input, once it has settled."""
-    time = np.asarray(time, dtype=float)
-    difference = np.asarray(difference, dtype=float)
-    if time.size < 10 or time.size != difference.size or not np.all(np.isfinite(difference)):
-        raise BlockRunError("the step waveform is empty or broken")
+    """top_p - top_n just before the first step, which sampled a zero input, once it has settled."""
+    time, difference = check_waveform(time, difference)
     if not time[0] < edge - 2.1e-9:
         raise BlockRunError("the step waveform does not start 2 ns before the edge")
     level, earlier = np.interp([edge - 0.1e-9, edge - 2.1e-9], time, difference)
@@ -513,8 +652,18 @@ def measure_settling(header, netlist, work):
         difference = signal(raw, "v(top_p)") - signal(raw, "v(top_n)")
     except (RawError, OSError) as error:
         raise BlockRunError(f"dac step: {error}") from None
-    tau, _ = settling_tau(time, difference)
-    return {"dac_tau": tau, "sampling_offset": sampling_offset(time, difference)}
+    figures = settling_figures(time, difference)
+    lines = [f"group {group} step {step * 1e3:.4f} mV tau {tau * 1e9:.4f} ns"
+             for group, (tau, step) in figures.pop("groups").items()]
+    (work / "dac_step.txt").write_text("\n".join(lines) + "\n")
+    return figures
+
+
+def settling_figures(time, difference):
+    """dac_tau, the slowest group's time constant, and the sampling offset, with every group's figures."""
+    groups = group_settling(time, difference)
+    return {"dac_tau": max(tau for tau, _ in groups.values()),
+            "sampling_offset": sampling_offset(time, difference), "groups": groups}
 
 
 # all parameters of one corner
@@ -528,7 +677,8 @@ def model_parameters(header, netlist, work, celsius):
     values = {"temperature": celsius + ZERO_CELSIUS}
     cpu = {}
     for name, measure in (("weights", measure_weights), ("comparator", measure_comparator),
-                          ("delay_line", measure_delay), ("dac_step", measure_settling)):
+                          ("delay_line", measure_delay), ("phases", measure_phases),
+                          ("dac_step", measure_settling)):
         start = child_cpu_seconds()
         values |= measure(header, netlist, work)
         cpu[name] = child_cpu_seconds() - start

@@ -68,7 +68,7 @@ def bit_period_plot(corner_files, out, label):
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner, path in corner_files:
         values = model_parameters.read(path)
-        periods = [values[f"tbit{code}"] * 1e9 for code in range(CODES)]
+        periods = [period * 1e9 for period in model_parameters.bit_periods(values)]
         axes.plot(range(CODES), periods, marker="o", markersize=3, linewidth=1, label=corner)
     axes.set_xlabel("delay code")
     axes.set_ylabel("T_bit (ns)")

@@ -10,6 +10,7 @@ HALVES = ("ph", "pl", "nh", "nl")
 GROUPS = [str(k) for k in range(BITS - 1, -1, -1)] + ["dummy"]
 UNITS = {str(k): 2 ** k for k in range(BITS)} | {"dummy": 1}
 IDEAL_BIT_PERIOD = 15e-9
+IDEAL_DRIVE_DELAY = 1e-9
 
 
 class ParameterError(ValueError):
@@ -23,9 +24,13 @@ def weight_name(half, group):
 WEIGHT_NAMES = [weight_name(half, group) for half in HALVES for group in GROUPS]
 ARRAY_NAMES = WEIGHT_NAMES + ["parasitic_p", "parasitic_n"]
 COMPARATOR_NAMES = ["comparator_offset", "comparator_noise", "comparator_recovery"]
-DELAY_NAMES = [f"tbit{code}" for code in range(CODES)]
+HIGH_NAMES = [f"ckb_high{code}" for code in range(CODES)]
+LOW_NAMES = [f"ckb_low{code}" for code in range(CODES)]
+DELAY_NAMES = HIGH_NAMES + LOW_NAMES
+PHASES_NAMES = ["clk_to_drive", "track_req_to_drive"]
 SETTLING_NAMES = ["dac_tau", "sampling_offset"]
-NAMES = ARRAY_NAMES + COMPARATOR_NAMES + DELAY_NAMES + SETTLING_NAMES + ["temperature"]
+NAMES = (ARRAY_NAMES + COMPARATOR_NAMES + DELAY_NAMES + PHASES_NAMES + SETTLING_NAMES
+         + ["temperature"])
 
 # the bounds that the model itself enforces
 LIMITS = {name: (0.0, 1e-9, False) for name in WEIGHT_NAMES}
@@ -34,15 +39,17 @@ LIMITS |= {"comparator_offset": (-0.1, 0.1, True), "comparator_noise": (0.0, 0.1
            "comparator_recovery": (0.0, 1e-6, True), "dac_tau": (0.0, 1e-6, True),
            "sampling_offset": (-0.1, 0.1, True),
            "temperature": (0.0, 1000.0, True)}
-LIMITS |= {name: (0.0, 1e-6, False) for name in DELAY_NAMES}
+LIMITS |= {name: (0.0, 1e-6, False) for name in DELAY_NAMES + PHASES_NAMES}
 
 COMMENTS = {
     "parasitic_p": "dac_array weights and top-plate parasitics, farads",
     "comparator_offset": "comparator offset at its input (inp - inn), volts",
     "comparator_noise": "comparator noise at its input, volts rms, an estimate from .noise",
     "comparator_recovery": "comparator recovery from a 0.375 V step to 0.25 LSB, seconds",
-    "tbit0": "bit period at each delay code, seconds",
-    "dac_tau": "dac settling time constant with its driver, seconds",
+    "ckb_high0": "ckb high time at each delay code, seconds",
+    "ckb_low0": "ckb low time at each delay code, seconds",
+    "clk_to_drive": "clk rising to drive rising, and track_req rising to drive falling, seconds",
+    "dac_tau": "dac settling time constant with its driver, slowest group, seconds",
     "sampling_offset": "top_p - top_n that sampling leaves at zero input, volts",
     "temperature": "array temperature for kT/C, kelvin",
 }
@@ -62,18 +69,33 @@ def check(values):
             raise ParameterError(f"{name} = {value:g} is outside {low:g} to {high:g}")
 
 
-def ideal(bit_period=IDEAL_BIT_PERIOD, parasitic=0.0):
-    """Binary weights of 2.65 fF units, no offset, no noise, one bit period at every code."""
+def ideal(bit_period=IDEAL_BIT_PERIOD, parasitic=0.0, high_share=0.5,
+          drive_delay=IDEAL_DRIVE_DELAY):
+    """Binary weights of 2.65 fF units, no offset or noise, and a bit period at every code.
+
+    Each bit is high for high_share of its period. drive follows clk and track_req after
+    drive_delay.
+    """
     periods = list(bit_period) if hasattr(bit_period, "__len__") else [bit_period] * CODES
     if len(periods) != CODES:
         raise ParameterError(f"{len(periods)} bit periods given, {CODES} needed")
+    if not 0 < high_share < 1:
+        raise ParameterError(f"high share {high_share} is not between 0 and 1")
     values = {weight_name(half, group): UNITS[group] * UNIT_FARADS
               for half in HALVES for group in GROUPS}
     values |= {"parasitic_p": parasitic, "parasitic_n": parasitic}
     values |= {"comparator_offset": 0.0, "comparator_noise": 0.0, "comparator_recovery": 0.0}
-    values |= {f"tbit{code}": float(period) for code, period in enumerate(periods)}
+    for code, period in enumerate(periods):
+        values[f"ckb_high{code}"] = float(period) * high_share
+        values[f"ckb_low{code}"] = float(period) * (1 - high_share)
+    values |= {"clk_to_drive": drive_delay, "track_req_to_drive": drive_delay}
     values |= {"dac_tau": 0.0, "sampling_offset": 0.0, "temperature": 0.0}
     return values
+
+
+def bit_periods(values):
+    """High plus low time at each code, seconds."""
+    return [values[f"ckb_high{code}"] + values[f"ckb_low{code}"] for code in range(CODES)]
 
 
 def write(path, values, notes=()):

@@ -21,7 +21,10 @@ SAMPLE_DELAY = 1.0e-9
 # to the next clk edge: the shortest end margin of the conversions was 36.95 ns (ss_cold), and
 # 38.0 ns with the code found at the other end of supply and temperature (sweep/conversions.md)
 TRACK_TIME = 36e-9
-CONTROLLER_DELAY = 1.0e-9
+
+# the routed controller's output delay, as in the co-simulation: track_req follows the tenth
+# decision by it, and track_req's fall and the clear of up and dn follow the clk edge by it
+CONTROLLER_DELAY = 2.3e-9
 CLK_MIDPOINT = 0.5e-9
 TRACK_LEAD = TRACK_TIME - CONTROLLER_DELAY
 
@@ -65,16 +68,27 @@ def pwl_source(name, points):
     return "\n".join(lines)
 
 
+def clear_time(edge):
+    """When the controller's clear of up and dn, and track_req's fall, reach the pins after a clk edge."""
+    return edge + CLK_MIDPOINT + CONTROLLER_DELAY
+
+
 def bit_source(name, levels):
-    """levels[k] is the bit during conversion k; it is cleared when track_req rises."""
+    """levels[k] is the bit during conversion k.
+
+    A set bit is held through tracking, as the controller holds it, until the clk edge of the
+    next conversion clears it.
+    """
     points = [(0.0, 0)]
     for index, level in enumerate(levels):
         if not level:
             continue
         edge = FIRST_EDGE + index * PERIOD
         set_at = edge + CODE_DELAY
-        clear_at = edge + PERIOD - TRACK_LEAD
-        points += [(set_at, 0), (set_at + EDGE, 1), (clear_at, 1), (clear_at + EDGE, 0)]
+        points += [(set_at, 0), (set_at + EDGE, 1)]
+        if index + 1 < len(levels):
+            clear_at = clear_time(edge + PERIOD)
+            points += [(clear_at, 1), (clear_at + EDGE, 0)]
     return pwl_source(name, points)
 
 
@@ -87,7 +101,7 @@ def track_request_source(count=WARMUP + SAMPLES + 1):
     for index in range(count):
         edge = FIRST_EDGE + index * PERIOD
         rise = edge - TRACK_LEAD
-        fall = edge + CLK_MIDPOINT + CONTROLLER_DELAY
+        fall = clear_time(edge)
         points += [(rise, 0), (rise + EDGE, 1), (fall, 1), (fall + EDGE, 0)]
     return pwl_source("track_req", points)
 

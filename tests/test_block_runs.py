@@ -229,76 +229,193 @@ def test_comparator_deck_keeps_the_bench_after_the_includes(tmp_path):
 
 # delay line figures
 
-def delay_log(periods):
-    return "".join(f"tbit_at_code {code} {period:.5E}\n" for code, period in enumerate(periods))
+def delay_log(highs, lows):
+    return "".join(f"ckb_at_code {code} {high:.5E} {low:.5E}\n"
+                   for code, (high, low) in enumerate(zip(highs, lows)))
 
 
-def test_read_delay_gives_every_code_in_order():
-    periods = [9e-9 + 0.75e-9 * code for code in range(16)]
-    lines = delay_log(periods).splitlines(keepends=True)
+HIGHS = [3.2e-9 + 0.25e-9 * code for code in range(16)]
+LOWS = [6.1e-9 + 0.5e-9 * code for code in range(16)]
+
+
+def test_read_delay_gives_high_and_low_at_every_code_in_order():
+    lines = delay_log(HIGHS, LOWS).splitlines(keepends=True)
     text = "ngspice line\n" + "".join(lines[::-1])
     values = runs.read_delay(text)
-    assert [values[name] for name in parameters.DELAY_NAMES] == pytest.approx(periods)
+    assert [values[name] for name in parameters.HIGH_NAMES] == pytest.approx(HIGHS)
+    assert [values[name] for name in parameters.LOW_NAMES] == pytest.approx(LOWS)
+    assert parameters.bit_periods(values) == pytest.approx([h + l for h, l in zip(HIGHS, LOWS)])
 
 
-@pytest.mark.parametrize("damage", ["missing", "repeated", "garbled", "no period", "code 16"])
+@pytest.mark.parametrize("damage", ["missing", "repeated", "garbled", "no high", "no low", "code 16",
+                                    "short line"])
 def test_read_delay_fails_on_a_bad_log(damage):
-    periods = [9e-9 + 0.75e-9 * code for code in range(16)]
-    text = delay_log(periods)
+    text = delay_log(HIGHS, LOWS)
     if damage == "missing":
-        text = text.replace("tbit_at_code 7 ", "# tbit_at_code 7 ")
+        text = text.replace("ckb_at_code 7 ", "# ckb_at_code 7 ")
     elif damage == "repeated":
-        text += "tbit_at_code 3 1.2E-08\n"
+        text += "ckb_at_code 3 4.0E-09 8.0E-09\n"
     elif damage == "garbled":
-        text = text.replace("tbit_at_code 9 ", "tbit_at_code 9 x")
-    elif damage == "no period":
-        text = text.replace(f"tbit_at_code 4 {periods[4]:.5E}", "tbit_at_code 4 -1")
+        text = text.replace("ckb_at_code 9 ", "ckb_at_code 9 x")
+    elif damage == "no high":
+        text = text.replace(f"ckb_at_code 4 {HIGHS[4]:.5E}", "ckb_at_code 4 -1")
+    elif damage == "no low":
+        text = text.replace(f"{LOWS[11]:.5E}\n", "-1\n")
+    elif damage == "code 16":
+        text = text.replace("ckb_at_code 15 ", "ckb_at_code 16 ")
     else:
-        text = text.replace("tbit_at_code 15 ", "tbit_at_code 16 ")
+        text = text.replace(f" {LOWS[2]:.5E}\n", "\n")
     with pytest.raises(runs.BlockRunError):
         runs.read_delay(text)
 
 
+def test_delay_deck_measures_the_second_pulse_at_every_code(tmp_path):
+    runs.write_delay_deck(tmp_path / "deck.sp", "/h/header.spice", "/n/cells.spice")
+    text = (tmp_path / "deck.sp").read_text()
+    assert "when v(ckb)=$&level rise=2" in text and "when v(ckb)=$&level fall=2" in text
+    assert "when v(ckb)=$&level rise=3" in text
+    assert "let high = fall - second" in text and "let low = third - fall" in text
+    assert "while code < 16" in text
+
+
+# phases
+
+PHASES_LOG = """phases
+clk_to_drive_ns = 2.7931
+track_req_to_drive_ns = 0.6124
+"""
+
+
+def test_read_phases_converts_to_seconds():
+    values = runs.read_phases(PHASES_LOG)
+    assert values == pytest.approx({"clk_to_drive": 2.7931e-9, "track_req_to_drive": 0.6124e-9})
+
+
+@pytest.mark.parametrize("damage", [
+    ("clk_to_drive_ns = 2.7931\n", ""),
+    ("track_req_to_drive_ns = 0.6124", "track_req_to_drive_ns = 0.61x"),
+    ("clk_to_drive_ns = 2.7931", "clk_to_drive_ns = -1"),
+    ("track_req_to_drive_ns = 0.6124", "track_req_to_drive_ns = 0.6124\ntrack_req_to_drive_ns = 0.6"),
+])
+def test_read_phases_fails_on_a_bad_log(damage):
+    with pytest.raises(runs.BlockRunError):
+        runs.read_phases(PHASES_LOG.replace(*damage))
+
+
+def test_phases_deck_times_both_edges_of_drive(tmp_path):
+    runs.write_phases_deck(tmp_path / "deck.sp", "/h/header.spice", "/n/cells.spice")
+    text = (tmp_path / "deck.sp").read_text()
+    assert "xphases clk track_req track_top track drive vdd 0 phases" in text
+    assert "meas tran rise_at when v(drive)=$&level rise=1" in text
+    assert "meas tran fall_at when v(drive)=$&level fall=1" in text
+    assert "let clk_to_drive_ns = (rise_at - clk_at) * 1e9" in text
+    assert "let track_req_to_drive_ns = (fall_at - request_at) * 1e9" in text
+
+
 # dac settling
 
-def exponential_step(tau, step, edge=runs.STEP_EDGE, stop=runs.STEP_STOP, level=0.02):
-    time = np.arange(0, stop, 0.01e-9)
-    after = np.clip(time - edge, 0, None)
+def exponential_step(tau, step, edge=runs.STEP_EDGE, stop=runs.STEP_STOP, level=0.02, delay=0.0):
+    time = np.arange(0, stop + 1e-13, 0.01e-9)
+    after = np.clip(time - edge - delay, 0, None)
     return time, level + step * (1 - np.exp(-after / tau))
 
 
+def group_steps(taus, level=0.4e-3, delay=0.0):
+    """Steps as the step deck makes them: bit 8 up, then bits 7 to 0 down, each with its own tau."""
+    time = np.arange(0, runs.STEP_STOP + 1e-13, 0.01e-9)
+    wave = np.full(time.size, level)
+    sizes = {}
+    for index, (_, edge) in enumerate(runs.step_edges()):
+        group = runs.STEP_GROUPS[index]
+        sizes[group] = 0.33 * 2.0 ** (group - 8)
+        sign = 1 if index == 0 else -1
+        after = np.clip(time - edge - delay, 0, None)
+        wave += sign * sizes[group] * (1 - np.exp(-after / taus[group]))
+    return time, wave, sizes
+
+
+def test_step_edges_run_from_bit_8_to_bit_0():
+    edges = runs.step_edges()
+    assert [name for name, _ in edges] == ["up8", "dn7", "dn6", "dn5", "dn4", "dn3", "dn2", "dn1", "dn0"]
+    assert [at for _, at in edges] == pytest.approx([14e-9 + 10e-9 * k for k in range(9)])
+    assert runs.STEP_STOP == pytest.approx(104e-9)
+
+
+def test_step_deck_steps_each_group_in_turn(tmp_path):
+    runs.write_step_deck(tmp_path / "deck.sp", "/h/header.spice", "/n/cells.spice")
+    text = (tmp_path / "deck.sp").read_text()
+    assert "vup8 up8 0 pwl(0 0 13.9n 0 14.1n {vdd})" in text
+    assert "vdn0 dn0 0 pwl(0 0 93.9n 0 94.1n {vdd})" in text
+    assert "vup0 up0 0 0" in text and "vdn8 dn8 0 0" in text
+    assert "tran 0.02n 104n" in text
+
+
 @pytest.mark.parametrize("tau, step", [(0.6e-9, 0.37), (0.9e-9, 0.37), (0.6e-9, -0.37),
-                                       (0.3e-9, 0.05)])
+                                       (1.5e-9, 1.2e-3), (0.3e-9, -0.6e-3)])
 def test_settling_tau_of_an_exponential(tau, step):
     time, wave = exponential_step(tau, step)
-    found, size = runs.settling_tau(time, wave)
-    assert found == pytest.approx(tau, rel=0.01)
-    assert size == pytest.approx(abs(step), rel=1e-3)
+    found, size = runs.settling_tau(time, wave, runs.STEP_EDGE, runs.STEP_EDGE + 10e-9)
+    assert found == pytest.approx(tau, rel=0.02)
+    assert size == pytest.approx(abs(step), rel=0.01)
 
 
 def test_settling_tau_counts_a_delay_into_the_constant():
-    time, wave = exponential_step(0.6e-9, 0.37, edge=runs.STEP_EDGE + 0.5e-9)
-    found, _ = runs.settling_tau(time, wave)
-    settle = 0.6e-9 * math.log(0.37 / runs.SETTLED_V) + 0.5e-9
-    assert found == pytest.approx(settle / math.log(0.37 / runs.SETTLED_V), rel=0.01)
+    time, wave = exponential_step(0.6e-9, 0.37, delay=0.5e-9)
+    found, _ = runs.settling_tau(time, wave, runs.STEP_EDGE, runs.STEP_EDGE + 10e-9)
+    assert found == pytest.approx(0.6e-9 + 0.5e-9 / 3, rel=0.01)
 
 
-@pytest.mark.parametrize("damage", ["slow", "small", "short", "nan", "mismatched"])
+@pytest.mark.parametrize("damage", ["slow", "flat", "short", "nan", "mismatched", "backwards"])
 def test_settling_tau_fails_on_a_bad_step(damage):
     time, wave = exponential_step(0.6e-9, 0.37)
+    end = runs.STEP_EDGE + 10e-9
     if damage == "slow":
         time, wave = exponential_step(3e-9, 0.37)
-    elif damage == "small":
-        time, wave = exponential_step(0.6e-9, 2e-3)
+    elif damage == "flat":
+        wave = np.full(time.size, 0.02)
     elif damage == "short":
         keep = time < runs.STEP_EDGE + 2e-9
         time, wave = time[keep], wave[keep]
     elif damage == "nan":
         wave[500] = np.nan
-    else:
+    elif damage == "mismatched":
         wave = wave[:-1]
+    else:
+        time = time[::-1]
     with pytest.raises(runs.BlockRunError):
-        runs.settling_tau(time, wave)
+        runs.settling_tau(time, wave, runs.STEP_EDGE, end)
+
+
+@pytest.mark.parametrize("slowest", [8, 0, 4])
+def test_dac_tau_is_the_slowest_group(slowest):
+    taus = {group: 0.5e-9 + 0.02e-9 * group for group in runs.STEP_GROUPS}
+    taus[slowest] = 1.4e-9
+    time, wave, sizes = group_steps(taus)
+    groups = runs.group_settling(time, wave)
+    assert list(groups) == runs.STEP_GROUPS
+    for group, (tau, step) in groups.items():
+        assert tau == pytest.approx(taus[group], rel=0.02), group
+        assert step == pytest.approx(sizes[group], rel=0.01), group
+    figures = runs.settling_figures(time, wave)
+    assert figures["dac_tau"] == pytest.approx(1.4e-9, rel=0.02)
+    assert figures["sampling_offset"] == pytest.approx(0.4e-3, rel=1e-6)
+
+
+def test_small_group_is_timed_by_its_own_step():
+    # a 1.2 mV step of bit 0 with 1 ns reads 1 ns, where a fixed 0.37 mV band would read 1.2 ns
+    taus = {group: 0.5e-9 for group in runs.STEP_GROUPS}
+    taus[0] = 1.0e-9
+    time, wave, _ = group_steps(taus)
+    groups = runs.group_settling(time, wave)
+    assert groups[0][0] == pytest.approx(1.0e-9, rel=0.02)
+
+
+def test_group_settling_fails_when_a_group_does_not_settle():
+    taus = {group: 0.5e-9 for group in runs.STEP_GROUPS}
+    taus[3] = 4e-9
+    time, wave, _ = group_steps(taus)
+    with pytest.raises(runs.BlockRunError):
+        runs.group_settling(time, wave)
 
 
 @pytest.mark.parametrize("offset", [0.44e-3, -0.35e-3])

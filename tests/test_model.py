@@ -1,4 +1,5 @@
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,6 +9,7 @@ from scripts import dynamic_measure as measure
 from scripts import model_parameters as parameters
 from scripts import model_run
 
+ROOT = Path(__file__).resolve().parent.parent
 UNIT = parameters.UNIT_FARADS
 # the H dummy samples vcm, so 511 units take the input against 1024 on each top plate
 LSB = 1.5 / 511
@@ -89,6 +91,31 @@ def test_search_takes_the_slowest_code_that_fits(binary, tmp_path):
     assert code == 6
 
 
+# With bits of 15 + 0.25 code ns the twelfth fall comes at d + T/2 + 11 T + high after the
+# edge, which must be before 200 ns: code 6 at half high and d = 1 ns, code 7 with a third
+# high, code 5 with two thirds high or with d = 4 ns.
+@pytest.mark.parametrize("high_share, drive_delay, expected", [
+    (0.5, 1e-9, 6), (1 / 3, 1e-9, 7), (2 / 3, 1e-9, 5), (0.5, 4e-9, 5)])
+def test_search_counts_the_high_time_and_the_drive_delay(binary, tmp_path, high_share, drive_delay,
+                                                           expected):
+    values = parameters.ideal(bit_period=[15e-9 + 0.25e-9 * code for code in range(16)],
+                              high_share=high_share, drive_delay=drive_delay)
+    _, code = convert(binary, tmp_path, values, np.zeros(2))
+    assert code == expected
+
+
+def test_late_drive_fall_spoils_the_next_conversion(binary, tmp_path):
+    # track_req rises about 150 ns after the edge, so drive must fall before the next one
+    values = parameters.ideal()
+    parameter_file = tmp_path / "model.params"
+    inputs = np.concatenate([np.zeros(SEARCH), np.full(4, 0.3)])
+    for delay, valid_after in ((40e-9, True), (60e-9, False)):
+        values["track_req_to_drive"] = delay
+        parameters.write(parameter_file, values)
+        codes, valid, _ = model_run.convert(parameter_file, inputs, tmp_path, binary=binary)
+        assert bool(np.all(valid[SEARCH:])) == valid_after, delay
+
+
 @pytest.mark.parametrize("name, value", [("dac_tau", 2e-9), ("comparator_recovery", 20e-9)])
 def test_slow_settling_holds_the_previous_level(binary, tmp_path, name, value):
     # Code 766 is decided 0 on up8 by 1.5 LSB. A slow step still carries the input 256 LSB
@@ -151,20 +178,112 @@ def test_same_seed_same_codes(binary, tmp_path):
     assert list(first) != list(other)
 
 
+# edges of the ring and the phases
+
+@pytest.fixture(scope="module")
+def timing_binary(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    sources = [ROOT / "rtl" / "sar_ctrl.sv", ROOT / "model" / "ottsar_model.sv",
+               ROOT / "tests" / "model_timing_tb.sv"]
+    return model_run.build(tmp_path_factory.mktemp("timing"), sources=sources, name="timing_tb.vvp")
+
+
+def model_edges(binary, tmp_path, values):
+    """Times in ns of each edge that model_timing_tb prints, by name, with the code at each ckb edge."""
+    parameter_file = tmp_path / "model.params"
+    parameters.write(parameter_file, values)
+    text = model_run.simulate(binary, parameter_file, tmp_path, log_name="timing.log")
+    edges = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in ("clk", "drive_rise", "drive_fall", "track_req_rise",
+                                  "track_req_fall", "ckb_rise", "ckb_fall"):
+            edges.setdefault(words[0], []).append(float(words[1]))
+    assert "ckb_rise" in edges and "drive_rise" in edges
+    return {name: np.array(times) for name, times in edges.items()}
+
+
+def pulses(edges):
+    rises, falls = edges["ckb_rise"], edges["ckb_fall"]
+    assert rises.size == falls.size and np.all(falls > rises)
+    return rises, falls
+
+
+def conversion_of(times, clocks):
+    return np.searchsorted(clocks, times) - 1
+
+
+def test_ring_and_drive_follow_the_measured_times(timing_binary, tmp_path):
+    periods = [10e-9 + 0.5e-9 * code for code in range(16)]
+    values = parameters.ideal(bit_period=periods, high_share=0.3)
+    values["clk_to_drive"] = 2.5e-9
+    values["track_req_to_drive"] = 1.5e-9
+    edges = model_edges(timing_binary, tmp_path, values)
+    clocks = edges["clk"]
+
+    # drive 2.5 ns after each clk edge that starts a conversion, and 1.5 ns after track_req
+    for rise in edges["drive_rise"]:
+        assert rise - clocks[clocks < rise][-1] == pytest.approx(2.5, abs=1e-3)
+    for fall in edges["drive_fall"]:
+        assert fall - edges["track_req_rise"][edges["track_req_rise"] < fall][-1] == pytest.approx(1.5, abs=1e-3)
+
+    # every pulse has its code's high time, each conversion starts half a bit after drive, and
+    # the pulses of a conversion follow each other by one bit
+    rises, falls = pulses(edges)
+    conversion = conversion_of(rises, clocks)
+    highs = falls - rises
+    codes = np.round((highs / 0.3 - 10) / 0.5)
+    assert np.all((codes >= 0) & (codes <= 15))
+    assert highs == pytest.approx(0.3 * (10 + 0.5 * codes), abs=1e-3)
+    for index in range(rises.size):
+        bit = 10 + 0.5 * codes[index]
+        first = index == 0 or conversion[index - 1] != conversion[index]
+        if first:
+            drive = edges["drive_rise"][edges["drive_rise"] < rises[index]][-1]
+            assert rises[index] - drive == pytest.approx(bit / 2, abs=1e-3)
+        else:
+            assert codes[index] == codes[index - 1]
+            assert rises[index] - rises[index - 1] == pytest.approx(bit, abs=1e-3)
+
+    # 2.5 + 11.8 T fits 200 ns up to 16.5 ns, and the last conversion decides ten bits
+    assert codes[-1] == 13
+    last = conversion[-1]
+    assert np.count_nonzero(conversion == last) == 10
+
+
+def test_ring_completes_a_pulse_that_the_clk_edge_cuts(timing_binary, tmp_path):
+    # pulses start 2 + 7.5 + 15 k ns after a trial's edge, so the twelfth (189.5 to 201.5 ns)
+    # is in flight when the edge at 200 ns stops the ring
+    values = parameters.ideal(bit_period=15e-9, high_share=0.8, drive_delay=2e-9)
+    edges = model_edges(timing_binary, tmp_path, values)
+    rises, falls = pulses(edges)
+    clocks = edges["clk"]
+    cut = [(rise, fall) for rise, fall in zip(rises, falls) if np.any((clocks > rise) & (clocks < fall))]
+    assert cut
+    assert falls - rises == pytest.approx(12.0, abs=1e-3)
+
+
 # parameter files
 
 @pytest.mark.parametrize("replace", [
-    ("tbit7 ", "# tbit7 "),
+    ("ckb_high7 ", "# ckb_high7 "),
+    ("ckb_low12 ", "# ckb_low12 "),
     ("dac_tau ", "dac_tau 1e-9 "),
     ("comparator_noise 0.000000000000e+00", "comparator_noise -1.000000000000e-04"),
-    ("tbit3 ", "tbit03 "),
+    ("ckb_high3 ", "ckb_high03 "),
+    ("ckb_low15 ", "ckb_low16 "),
     ("temperature ", "temprature "),
     ("comparator_offset 0", "comparator_offset x"),
-    ("tbit15 1.5", "tbit15 0e-9 1.5"),
+    ("ckb_low15 5.25", "ckb_low15 0e-9 5.25"),
+    ("clk_to_drive 1.0", "clk_to_drive 0.0"),
+    ("track_req_to_drive 1.0", "track_req_to_drive -1.0"),
+    ("clk_to_drive ", "# clk_to_drive "),
+    ("ckb_high0 ", "tbit0 "),
 ])
 def test_model_stops_on_a_bad_parameter_file(binary, tmp_path, replace):
     parameter_file = tmp_path / "model.params"
-    parameters.write(parameter_file, parameters.ideal())
+    parameters.write(parameter_file, parameters.ideal(high_share=0.65))
     text = parameter_file.read_text()
     assert replace[0] in text
     parameter_file.write_text(text.replace(*replace))
@@ -175,7 +294,7 @@ def test_model_stops_on_a_bad_parameter_file(binary, tmp_path, replace):
 def test_model_stops_on_a_repeated_or_missing_file(binary, tmp_path):
     parameter_file = tmp_path / "model.params"
     parameters.write(parameter_file, parameters.ideal())
-    parameter_file.write_text(parameter_file.read_text() + "tbit0 1.2e-08\n")
+    parameter_file.write_text(parameter_file.read_text() + "ckb_low0 1.2e-08\n")
     with pytest.raises(model_run.ModelError):
         model_run.convert(parameter_file, np.zeros(12), tmp_path, binary=binary)
     with pytest.raises(model_run.ModelError):
@@ -189,7 +308,19 @@ def test_ideal_set_is_binary_and_quiet():
     assert values["ph8"] == pytest.approx(256 * UNIT) and values["nl_dummy"] == pytest.approx(UNIT)
     assert values["comparator_noise"] == 0 and values["temperature"] == 0
     assert values["comparator_offset"] == 0
-    assert {values[name] for name in parameters.DELAY_NAMES} == {parameters.IDEAL_BIT_PERIOD}
+    assert {values[name] for name in parameters.DELAY_NAMES} == {parameters.IDEAL_BIT_PERIOD / 2}
+    assert parameters.bit_periods(values) == [parameters.IDEAL_BIT_PERIOD] * parameters.CODES
+    assert values["clk_to_drive"] == values["track_req_to_drive"] == 1e-9
+
+
+def test_ideal_set_splits_each_bit_by_the_high_share():
+    values = parameters.ideal(bit_period=[10e-9 + 1e-9 * code for code in range(16)], high_share=0.25)
+    assert values["ckb_high0"] == pytest.approx(2.5e-9) and values["ckb_low0"] == pytest.approx(7.5e-9)
+    assert values["ckb_high15"] == pytest.approx(6.25e-9) and values["ckb_low15"] == pytest.approx(18.75e-9)
+    with pytest.raises(parameters.ParameterError):
+        parameters.ideal(high_share=1.0)
+    with pytest.raises(parameters.ParameterError):
+        parameters.ideal(bit_period=[15e-9] * 15)
 
 
 def test_parameter_round_trip(tmp_path):
@@ -204,9 +335,9 @@ def test_parameter_round_trip(tmp_path):
 def test_parameter_writer_refuses_a_bad_set(tmp_path, damage):
     values = parameters.ideal()
     if damage == "missing":
-        del values["tbit4"]
+        del values["ckb_high4"]
     elif damage == "unknown":
-        values["tbit16"] = 1e-8
+        values["ckb_low16"] = 1e-8
     elif damage == "negative":
         values["comparator_noise"] = -1e-4
     else:
@@ -215,7 +346,8 @@ def test_parameter_writer_refuses_a_bad_set(tmp_path, damage):
         parameters.write(tmp_path / "model.params", values)
 
 
-@pytest.mark.parametrize("replace", [("tbit2 ", "# tbit2 "), ("pl1 ", "pl1 x"), ("nh4 ", "nh4 1 ")])
+@pytest.mark.parametrize("replace", [("ckb_low2 ", "# ckb_low2 "), ("pl1 ", "pl1 x"), ("nh4 ", "nh4 1 "),
+                                     ("track_req_to_drive ", "# track_req_to_drive ")])
 def test_parameter_reader_refuses_a_bad_file(tmp_path, replace):
     parameters.write(tmp_path / "model.params", parameters.ideal())
     path = tmp_path / "model.params"

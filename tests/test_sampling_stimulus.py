@@ -11,15 +11,30 @@ def test_ideal_code_is_offset_binary():
     assert stimulus.ideal_code(2.0) == 1023
 
 
-def test_bit_is_held_through_its_conversion_and_cleared_at_track_request():
-    text = stimulus.bit_source("up8", [0, 1])
+def test_bit_is_held_through_tracking_until_the_next_conversion_clears_it():
+    text = flat(stimulus.bit_source("up8", [0, 1, 0, 1]))
     edge = stimulus.FIRST_EDGE + stimulus.PERIOD
     set_at = (edge + stimulus.CODE_DELAY) * 1e9
-    clear_at = (edge + stimulus.PERIOD - stimulus.TRACK_LEAD) * 1e9
-    assert f"{set_at:.3f}n 0" in text
-    assert f"{set_at + 0.2:.3f}n {{vdd}}" in text
-    assert f"{clear_at:.3f}n {{vdd}}" in text
-    assert f"{clear_at + 0.2:.3f}n 0" in text
+    # cleared 0.5 ns into the next clk edge plus the controller's 2.3 ns, not at track_req
+    clear_at = (edge + stimulus.PERIOD) * 1e9 + 2.8
+    assert f"{set_at:.3f}n 0 {set_at + 0.2:.3f}n {{vdd}} {clear_at:.3f}n {{vdd}} {clear_at + 0.2:.3f}n 0" in text
+    assert f"{(edge + stimulus.PERIOD - stimulus.TRACK_LEAD) * 1e9:.3f}n" not in text
+
+
+def test_last_bit_is_held_to_the_end():
+    text = flat(stimulus.bit_source("dn3", [0, 0, 1]))
+    set_at = (stimulus.FIRST_EDGE + 2 * stimulus.PERIOD + stimulus.CODE_DELAY) * 1e9
+    assert text.rstrip().endswith(f"{set_at:.3f}n 0 {set_at + 0.2:.3f}n {{vdd}} )")
+
+
+def test_bit_set_in_two_conversions_falls_between_them():
+    text = flat(stimulus.bit_source("up0", [1, 1]))
+    second = (stimulus.FIRST_EDGE + stimulus.PERIOD) * 1e9
+    assert f"{second + 2.8:.3f}n {{vdd}} {second + 3.0:.3f}n 0 {second + 12.0:.3f}n 0" in text
+
+
+def flat(text):
+    return text.replace("\n+", "")
 
 
 def test_tone_is_coherent():
@@ -36,24 +51,21 @@ def test_dac_level_after_the_ninth_step():
         stimulus.dac_level(1024)
 
 
-def flat(text):
-    return text.replace("\n+", "")
-
-
 def test_track_request_rises_one_track_time_before_the_edge(monkeypatch):
     text = flat(stimulus.track_request_source(count=2))
     edge = (stimulus.FIRST_EDGE + stimulus.PERIOD) * 1e9
-    assert f"{edge - 35.0:.3f}n 0 {edge - 34.8:.3f}n {{vdd}}" in text
-    assert f"{edge + 1.5:.3f}n {{vdd}} {edge + 1.7:.3f}n 0" in text
+    # the tenth decision is 36 ns before the edge and track_req follows it by 2.3 ns
+    assert f"{edge - 33.7:.3f}n 0 {edge - 33.5:.3f}n {{vdd}}" in text
+    assert f"{edge + 2.8:.3f}n {{vdd}} {edge + 3.0:.3f}n 0" in text
 
     monkeypatch.setattr(stimulus, "TRACK_LEAD", 29e-9)
     assert f"{edge - 29.0:.3f}n 0 {edge - 28.8:.3f}n {{vdd}}" in flat(stimulus.track_request_source(count=2))
-    assert f"{edge - 29.0:.3f}n {{vdd}}" in flat(stimulus.bit_source("up8", [1, 1]))
 
 
 def test_track_request_leads_by_the_track_time_less_the_controller_delay():
     assert stimulus.TRACK_TIME == pytest.approx(36e-9)
-    assert stimulus.TRACK_LEAD == pytest.approx(35e-9)
+    assert stimulus.CONTROLLER_DELAY == pytest.approx(2.3e-9)
+    assert stimulus.TRACK_LEAD == pytest.approx(33.7e-9)
 
 
 def test_track_request_covers_the_conversion_after_the_last_sample():
