@@ -88,17 +88,20 @@ Timing
 A conversion starts on the rising edge of clk. The top-plate switches open first and fix the
 charge on the top plates, the input and VCM switches then open, and drive sends the H plates to
 vrefp and the L plates to vrefn. The delay line runs while ring_en and drive are high. ckb first
-rises half a bit period after drive. On each rising edge of ckb the comparator decides, and on each
-falling edge the controller registers the decision and moves one group of each side (up or dn),
-so the DAC settles while ckb is low. After the tenth decision the controller lowers ring_en and
+rises half a bit period after drive and is then high for about a third of each bit, from the fall
+of the ring's output until a tap five stages behind it follows, so the high time follows the bit
+period at every code. On each rising edge of ckb the comparator decides, and on each falling edge
+the controller registers the decision and moves one group of each side (up or dn), so the DAC
+settles during the longer low time. A stop by ring_en or drive while ckb is high lets the pulse
+finish, and a stop while it is low gives no further pulse. After the tenth decision the controller lowers ring_en and
 raises track_req, drive falls and the array tracks the input until the next rising edge of clk.
 data and valid change on that edge. A conversion still running at the next edge is abandoned: its
 data is flagged invalid and that period is spent tracking.
 
 At power-up the controller converts once at code 0, then tries codes 8, 4, 2 and 1 in turn, one
-trial conversion and one read period each. A code passes when twelve bit periods fit in one clk
-period, and each bit is kept when its code passes, so the search ends with the slowest code that
-fits. cal_done rises 9 conversions after reset, and valid only rises after it.
+trial conversion and one read period each. A code passes when the twelfth falling edge of ckb
+comes before the next clk edge, and each bit is kept when its code passes, so the search ends with
+the slowest code that fits. cal_done rises 9 conversions after reset, and valid only rises after it.
 
 Electrical characteristics
 --------------------------
@@ -306,13 +309,17 @@ on a missing, repeated, unknown or garbled entry.
    * - comparator_recovery
      - s
      - recovery from a 0.375 V step, same deck
-   * - tbit0 to tbit15
+   * - ckb_high0 to ckb_high15, ckb_low0 to ckb_low15
      - s
-     - the delay line's bit period at each code
+     - the delay line's ckb high and low time at each code
+   * - clk_to_drive, track_req_to_drive
+     - s
+     - the phases' delay from clk rising to drive rising and from track_req rising to drive
+       falling, with the loads of the top level
    * - dac_tau, sampling_offset
      - s, V
-     - a bit-8 step of the extracted array with its driver, and the top-plate offset that sampling
-       leaves
+     - the slowest time constant of a step of each group (bit 8 down to bit 0) of the extracted
+       array with its driver, and the top-plate offset that sampling leaves
    * - temperature
      - C
      - the corner's, for the array's kT/C
@@ -321,8 +328,10 @@ The model samples both inputs at each rising edge of clk, draws kT/C on each top
 whole capacitance, and conserves charge on the top plates as the controller moves up and dn, which
 reach the DAC 2.3 ns after the controller sets them (the routed controller's slowest delay). Each
 decision sees the DAC's step settled with dac_tau, followed by the preamplifier with its recovery,
-plus the comparator's offset and a seeded normal draw of its noise. The bit clock runs at tbit of the
-current code, so the start-up search runs as in silicon. ``+ottsar_model_seed=N`` sets the noise
+plus the comparator's offset and a seeded normal draw of its noise. drive rises clk_to_drive after
+the clk edge that starts a conversion and falls track_req_to_drive after track_req. The bit clock
+first rises half a bit after drive and then gives the high and low time of the current code, so the
+start-up search runs as in silicon. ``+ottsar_model_seed=N`` sets the noise
 seed and ``+ottsar_model_noise=0`` turns every noise source off. The comparator noise is an estimate
 from .noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
 

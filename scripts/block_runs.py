@@ -36,7 +36,7 @@ ZERO_CELSIUS = 273.15
 # phases run: one clk edge, then track_req rises
 PHASES_EDGE = 3e-9
 PHASES_REQUEST = 40e-9
-PHASES_STOP = 50e-9
+PHASES_STOP = 45e-9
 
 # step run: up8 first, then dn7 to dn0, so that the residue halves at every step as in a
 # conversion and the comparator stays near balance
@@ -44,8 +44,9 @@ STEP_EDGE = 14e-9
 STEP_SPACING = 10e-9
 STEP_GROUPS = list(range(BITS - 1, -1, -1))
 STEP_STOP = STEP_EDGE + len(STEP_GROUPS) * STEP_SPACING
-# each group is timed to this share of its own step, about 5 %
-SETTLED_SHARE = math.exp(-3)
+# each group is timed to this share of its own step, about 2 %, near the residue that the
+# slowest group still has at the latch edge at ss_cold
+SETTLED_SHARE = math.exp(-4)
 
 
 class BlockRunError(RuntimeError):
@@ -474,7 +475,7 @@ def write_phases_deck(path, header, netlist):
         "set numdgt=10",
         "option klu",
         "let level = @vdd[dc] / 2",
-        f"tran 0.01n {PHASES_STOP * 1e9:g}n",
+        f"tran 0.02n {PHASES_STOP * 1e9:g}n",
         "let clk_at = -1",
         "let rise_at = -1",
         "let request_at = -1",
@@ -586,7 +587,7 @@ def settling_tau(time, difference, edge, end, share=SETTLED_SHARE):
     """Time constant of one step from the edge to end, and the step's size.
 
     The final level is the mean of the last 0.5 ns before end, and it must move by less than
-    a tenth of share of the step over the last 1 ns. The settling time runs from the edge to
+    a fifth of share of the step over the last 1 ns. The settling time runs from the edge to
     the last sample further than share of the step from that level, interpolated to the
     crossing, and the time constant takes the step to share in that time. A delay before the
     step moves therefore counts into the constant.
@@ -605,7 +606,7 @@ def settling_tau(time, difference, edge, end, share=SETTLED_SHARE):
     if not step > 0:
         raise BlockRunError("the group does not step")
     drift = np.interp(end, time, difference) - np.interp(end - 1e-9, time, difference)
-    if abs(drift) > band / 10:
+    if abs(drift) > band / 5:
         raise BlockRunError(f"the step at {edge * 1e9:g} ns still moves by {drift * 1e3:.4f} mV "
                             "in its last ns")
     error = np.abs(difference - final)

@@ -362,7 +362,8 @@ def test_settling_tau_of_an_exponential(tau, step):
 def test_settling_tau_counts_a_delay_into_the_constant():
     time, wave = exponential_step(0.6e-9, 0.37, delay=0.5e-9)
     found, _ = runs.settling_tau(time, wave, runs.STEP_EDGE, runs.STEP_EDGE + 10e-9)
-    assert found == pytest.approx(0.6e-9 + 0.5e-9 / 3, rel=0.01)
+    # four time constants and the delay reach the share of e^-4
+    assert found == pytest.approx(0.6e-9 + 0.5e-9 / 4, rel=0.01)
 
 
 @pytest.mark.parametrize("damage", ["slow", "flat", "short", "nan", "mismatched", "backwards"])
