@@ -288,6 +288,24 @@ Mismatch draws outside signoff
    against 0.41 % for seed 3), because signoff's .spiceinit selects the hsa compatibility mode. Hand
    estimates therefore start from the parameter files that a signoff run leaves in its run folders.
 
+Model settling on the slowest group
+   The step run steps each group in turn, bit 8 up and then bits 7 to 0 down, and times each to a
+   share of its own step. With a share of e^-3 (5 %) the slowest group at ss_cold was group 3 at
+   1.90 ns, because its step starts about 2 ns late and then falls with about 1 ns. Taken as dac_tau
+   for every step, that constant left bit 8's 342 mV step 5.5 mV short at the latch edge of code 6,
+   and the model's SNDR at ss_cold fell from 59.7 to 56.5 dB (dynamic bench at ss_cold). The share
+   is now e^-4 (1.8 %), close to what group 3 still has at that latch edge, which gives 1.67 ns and
+   58.6 dB (same bench and corner). One time constant cannot hold a group's delay, so the model
+   still settles bit 8 more slowly than the array does. Group 3's switches and driver are where the
+   time goes.
+
+Step run time
+   With a step of every group the step run spans 104 ns instead of 26 ns and took 77 s of CPU at
+   ss_cold with a 0.02 ns time step, which lengthens every bench that makes block runs, the
+   conversion bench among them. With a 0.04 ns step it takes 35 s, and every group's time
+   constant and the sampling offset agree to 1 ps and 0.1 uV (plain ngspice runs of the ss_cold
+   step deck).
+
 DAC array layout
 ----------------
 

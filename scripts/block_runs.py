@@ -35,8 +35,8 @@ ZERO_CELSIUS = 273.15
 
 # phases run: one clk edge, then track_req rises
 PHASES_EDGE = 3e-9
-PHASES_REQUEST = 40e-9
-PHASES_STOP = 45e-9
+PHASES_REQUEST = 12e-9
+PHASES_STOP = 16e-9
 
 # step run: up8 first, then dn7 to dn0, so that the residue halves at every step as in a
 # conversion and the comparator stays near balance
@@ -564,7 +564,7 @@ def write_step_deck(path, header, netlist):
         "set filetype=binary",
         "option klu",
         "save top_p top_n drive",
-        f"tran 0.02n {STEP_STOP * 1e9:g}n",
+        f"tran 0.04n {STEP_STOP * 1e9:g}n",
         "write dac_step.raw",
         ".endc",
         ".end",

@@ -347,7 +347,7 @@ def test_step_deck_steps_each_group_in_turn(tmp_path):
     assert "vup8 up8 0 pwl(0 0 13.9n 0 14.1n {vdd})" in text
     assert "vdn0 dn0 0 pwl(0 0 93.9n 0 94.1n {vdd})" in text
     assert "vup0 up0 0 0" in text and "vdn8 dn8 0 0" in text
-    assert "tran 0.02n 104n" in text
+    assert "tran 0.04n 104n" in text
 
 
 @pytest.mark.parametrize("tau, step", [(0.6e-9, 0.37), (0.9e-9, 0.37), (0.6e-9, -0.37),
