@@ -406,7 +406,7 @@ def measure_delay(header, netlist, work):
     return read_delay(run_ngspice(deck, work, "delay_line"))
 
 
-# phases
+# front end of the phases and step runs
 
 FRONT_END = [
     "xbias vrefp vrefn vcm ibias_cmp ibias_dl vdd 0 bias",
@@ -440,10 +440,12 @@ WIRE_LOADS = [
 ]
 
 
+# phases
+
 def write_phases_deck(path, header, netlist):
     """drive after one clk edge and after track_req rises, with the loads of the top level.
 
-    The delay line is stopped and the array left out; drive and track see their own gates.
+    The delay line is stopped and the array is left out, since drive and track only see gates.
     """
     edge = PHASES_EDGE * 1e9
     request = PHASES_REQUEST * 1e9
@@ -455,7 +457,7 @@ def write_phases_deck(path, header, netlist):
         "",
         *SUPPLIES_AND_INPUTS,
         "",
-        "* clk with a 1 ns edge, track_req falling 1 ns later as the controller lowers it",
+        "* clk with a 1 ns edge, and track_req falling after it as the controller lowers it",
         f"vclk clk_source 0 pwl(0 0 {edge - 1:g}n 0 {edge:g}n {{vdd}})",
         "rclk clk_source clk 100",
         f"vtrack_req track_req 0 pwl(0 {{vdd}} {edge:g}n {{vdd}} {edge + 0.2:g}n 0 "
