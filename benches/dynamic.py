@@ -89,7 +89,8 @@ def main():
           f"({CYCLES / RECORD * SAMPLE_RATE / 1e6:.4f} MHz), {LEVEL_DBFS} dBFS, seed {seed}")
     print(f"# comparator noise {values['comparator_noise'] * 1e3:.3f} mV rms, an estimate from .noise; "
           f"offset {values['comparator_offset'] * 1e3:+.4f} mV; recovery {values['comparator_recovery'] * 1e9:.3f} ns")
-    print(f"# kT/C at {values['temperature']:.2f} K; dac settling tau {values['dac_tau'] * 1e9:.3f} ns; "
+    print(f"# kT/C at {values['temperature']:.2f} K; dac settling tau "
+          f"{' '.join(f'{values[name] * 1e9:.3f}' for name in parameters.DAC_TAU_NAMES)} ns (groups 8 to 0); "
           f"sampling offset {values['sampling_offset'] * 1e3:+.3f} mV")
     print(f"# tbit {' '.join(f'{period * 1e9:.2f}' for period in parameters.bit_periods(values))} ns, "
           f"delay code {delay_code}")

@@ -39,8 +39,8 @@ module ottsar_model #(
   localparam int INPUT_UNITS = input_units();
 
   localparam int PARASITIC_P = 0, PARASITIC_N = 1, OFFSET = 2, NOISE = 3, RECOVERY = 4,
-                 DAC_TAU = 5, SAMPLING_OFFSET = 6, TEMPERATURE = 7, CLK_TO_DRIVE = 8,
-                 TRACK_REQ_TO_DRIVE = 9, SCALARS = 10;
+                 SAMPLING_OFFSET = 5, TEMPERATURE = 6, CLK_TO_DRIVE = 7,
+                 TRACK_REQ_TO_DRIVE = 8, SCALARS = 9;
 
   localparam real BOLTZMANN = 1.380649e-23;
   // the comparator bench's recovery criterion: a 0.375 V step, then a 0.25 LSB residue
@@ -79,7 +79,7 @@ module ottsar_model #(
   real ckb_low [0:CODES-1];
   real clk_to_drive;
   real track_req_to_drive;
-  real dac_tau;
+  real dac_tau [0:BITS-1];
   real sampling_offset;
   real temperature;
 
@@ -119,7 +119,7 @@ module ottsar_model #(
   // One name and value a line, in SI units: ph8 to ph0 and ph_dummy for each half (ph, pl,
   // nh, nl), parasitic_p and parasitic_n, comparator_offset, comparator_noise,
   // comparator_recovery, ckb_high0 to ckb_high15, ckb_low0 to ckb_low15, clk_to_drive,
-  // track_req_to_drive, dac_tau, sampling_offset and temperature. Lines starting with # are
+  // track_req_to_drive, dac_tau8 to dac_tau0, sampling_offset and temperature. Lines starting with # are
   // comments. The simulation stops on a missing file, an unknown, repeated or missing name,
   // or a value outside its range.
 
@@ -155,8 +155,6 @@ module ottsar_model #(
       return NOISE;
     if (name == "comparator_recovery")
       return RECOVERY;
-    if (name == "dac_tau")
-      return DAC_TAU;
     if (name == "sampling_offset")
       return SAMPLING_OFFSET;
     if (name == "temperature")
@@ -191,7 +189,7 @@ module ottsar_model #(
       PARASITIC_P, PARASITIC_N: return value >= 0.0 && value < 1e-9;
       OFFSET, SAMPLING_OFFSET:  return value >= -0.1 && value < 0.1;
       NOISE:                    return value >= 0.0 && value < 0.1;
-      RECOVERY, DAC_TAU:        return value >= 0.0 && value < 1e-6;
+      RECOVERY:                 return value >= 0.0 && value < 1e-6;
       TEMPERATURE:              return value >= 0.0 && value < 1000.0;
       CLK_TO_DRIVE, TRACK_REQ_TO_DRIVE: return value > 0.0 && value < 1e-6;
       default:                  return 1'b0;
@@ -215,6 +213,7 @@ module ottsar_model #(
     bit    seen_scalar [0:SCALARS-1];
     bit    seen_high [0:CODES-1];
     bit    seen_low [0:CODES-1];
+    bit    seen_tau [0:BITS-1];
 
     if (!$value$plusargs("ottsar_model_parameters=%s", file))
       file = PARAMETER_FILE;
@@ -231,6 +230,8 @@ module ottsar_model #(
       seen_high[i] = 1'b0;
       seen_low[i]  = 1'b0;
     end
+    for (int k = 0; k < BITS; k++)
+      seen_tau[k] = 1'b0;
     line_number = 0;
     while ($fgets(line, fd)) begin
       line_number++;
@@ -273,6 +274,17 @@ module ottsar_model #(
         continue;
       end
 
+      index = code_index(name, "dac_tau");
+      if (index >= 0 && index < BITS) begin
+        if (seen_tau[index])
+          $fatal(1, "ottsar_model: %s line %0d repeats %s", file, line_number, name);
+        if (!(value >= 0.0 && value < 1e-6))
+          $fatal(1, "ottsar_model: %s line %0d gives %s an impossible time", file, line_number, name);
+        seen_tau[index] = 1'b1;
+        dac_tau[index] = 1e9 * value;
+        continue;
+      end
+
       half  = name.len() >= 3 ? half_index(name.substr(0, 1)) : -1;
       group = name.len() >= 3 ? group_index(name.substr(2, name.len() - 1)) : -1;
       if (half < 0 || group < 0)
@@ -293,6 +305,9 @@ module ottsar_model #(
     for (int i = 0; i < SCALARS; i++)
       if (!seen_scalar[i])
         $fatal(1, "ottsar_model: %s lacks scalar parameter %0d", file, i);
+    for (int k = 0; k < BITS; k++)
+      if (!seen_tau[k])
+        $fatal(1, "ottsar_model: %s lacks dac_tau%0d", file, k);
     for (int i = 0; i < CODES; i++) begin
       if (!seen_high[i])
         $fatal(1, "ottsar_model: %s lacks ckb_high%0d", file, i);
@@ -305,7 +320,6 @@ module ottsar_model #(
     comparator_offset = scalar[OFFSET];
     comparator_noise  = scalar[NOISE];
     recovery_tau      = 1e9 * scalar[RECOVERY] / $ln(RECOVERY_STEP / RECOVERY_RESIDUE);
-    dac_tau           = 1e9 * scalar[DAC_TAU];
     sampling_offset   = scalar[SAMPLING_OFFSET];
     temperature       = scalar[TEMPERATURE];
     clk_to_drive       = 1e9 * scalar[CLK_TO_DRIVE];
@@ -423,9 +437,13 @@ module ottsar_model #(
   assign comparator_input = top_n - top_p;
 
   // settling
-  // Each step of the settled level starts a segment. The array moves towards it with
-  // dac_tau, and the preamplifier follows the array with recovery_tau, which the comparator
+  // Each step of the settled level starts a segment. The array moves towards it with the time
+  // constant of the group whose step it is (the largest that moved, or group 8 when drive
+  // changes), and the preamplifier follows the array with recovery_tau, which the comparator
   // bench's recovery fixes: a 0.375 V step decays to 0.25 LSB in comparator_recovery.
+  real        segment_tau;
+  logic [8:0] segment_pattern;
+
   function automatic real decay(input real elapsed, input real tau);
     if (tau <= 0.0)
       return elapsed > 0.0 ? 0.0 : 1.0;
@@ -433,7 +451,7 @@ module ottsar_model #(
   endfunction
 
   function automatic real dac_level(input real now);
-    return segment_target + (segment_dac - segment_target) * decay(now - segment_start, dac_tau);
+    return segment_target + (segment_dac - segment_target) * decay(now - segment_start, segment_tau);
   endfunction
 
   function automatic real preamp_level(input real now);
@@ -444,30 +462,41 @@ module ottsar_model #(
     step    = segment_dac - segment_target;
     if (recovery_tau <= 0.0)
       return dac_level(now);
-    if (dac_tau <= 0.0)
+    if (segment_tau <= 0.0)
       return segment_target + (segment_preamp - segment_target) * decay(elapsed, recovery_tau);
-    if (dac_tau - recovery_tau < 1e-6 * recovery_tau && recovery_tau - dac_tau < 1e-6 * recovery_tau)
+    if (segment_tau - recovery_tau < 1e-6 * recovery_tau && recovery_tau - segment_tau < 1e-6 * recovery_tau)
       return segment_target + (segment_preamp - segment_target + step * elapsed / recovery_tau)
                               * decay(elapsed, recovery_tau);
-    lagged = step * dac_tau / (dac_tau - recovery_tau);
-    return segment_target + lagged * decay(elapsed, dac_tau)
+    lagged = step * segment_tau / (segment_tau - recovery_tau);
+    return segment_target + lagged * decay(elapsed, segment_tau)
                           + (segment_preamp - segment_target - lagged) * decay(elapsed, recovery_tau);
   endfunction
 
+  function automatic int moved_group(input logic [8:0] changed);
+    for (int k = BITS - 1; k >= 0; k--)
+      if (changed[k])
+        return k;
+    return BITS - 1;
+  endfunction
+
   initial begin
-    segment_start  = 0.0;
-    segment_dac    = 0.0;
-    segment_preamp = 0.0;
-    segment_target = 0.0;
+    segment_start   = 0.0;
+    segment_dac     = 0.0;
+    segment_preamp  = 0.0;
+    segment_target  = 0.0;
+    segment_tau     = 0.0;
+    segment_pattern = '0;
   end
 
   always @(comparator_input) begin : new_segment
     real now;
-    now            = $realtime;
-    segment_preamp = preamp_level(now);
-    segment_dac    = dac_level(now);
-    segment_start  = now;
-    segment_target = comparator_input;
+    now             = $realtime;
+    segment_preamp  = preamp_level(now);
+    segment_dac     = dac_level(now);
+    segment_start   = now;
+    segment_target  = comparator_input;
+    segment_tau     = dac_tau[moved_group((up_driven | dn_driven) ^ segment_pattern)];
+    segment_pattern = up_driven | dn_driven;
   end
 
   // comparator

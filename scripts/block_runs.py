@@ -663,10 +663,10 @@ def measure_settling(header, netlist, work):
 
 
 def settling_figures(time, difference):
-    """dac_tau, the slowest group's time constant, and the sampling offset, with every group's figures."""
+    """Each group's time constant and the sampling offset, with every group's figures."""
     groups = group_settling(time, difference)
-    return {"dac_tau": max(tau for tau, _ in groups.values()),
-            "sampling_offset": sampling_offset(time, difference), "groups": groups}
+    figures = {f"dac_tau{group}": tau for group, (tau, _) in groups.items()}
+    return figures | {"sampling_offset": sampling_offset(time, difference), "groups": groups}
 
 
 # all parameters of one corner

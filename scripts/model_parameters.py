@@ -33,7 +33,8 @@ HIGH_NAMES = [f"ckb_high{code}" for code in range(CODES)]
 LOW_NAMES = [f"ckb_low{code}" for code in range(CODES)]
 DELAY_NAMES = HIGH_NAMES + LOW_NAMES
 PHASES_NAMES = ["clk_to_drive", "track_req_to_drive"]
-SETTLING_NAMES = ["dac_tau", "sampling_offset"]
+DAC_TAU_NAMES = [f"dac_tau{k}" for k in range(BITS - 1, -1, -1)]
+SETTLING_NAMES = DAC_TAU_NAMES + ["sampling_offset"]
 NAMES = (ARRAY_NAMES + COMPARATOR_NAMES + DELAY_NAMES + PHASES_NAMES + SETTLING_NAMES
          + ["temperature"])
 
@@ -41,10 +42,11 @@ NAMES = (ARRAY_NAMES + COMPARATOR_NAMES + DELAY_NAMES + PHASES_NAMES + SETTLING_
 LIMITS = {name: (0.0, 1e-9, False) for name in WEIGHT_NAMES}
 LIMITS |= {"parasitic_p": (0.0, 1e-9, True), "parasitic_n": (0.0, 1e-9, True)}
 LIMITS |= {"comparator_offset": (-0.1, 0.1, True), "comparator_noise": (0.0, 0.1, True),
-           "comparator_recovery": (0.0, 1e-6, True), "dac_tau": (0.0, 1e-6, True),
+           "comparator_recovery": (0.0, 1e-6, True),
            "sampling_offset": (-0.1, 0.1, True),
            "temperature": (0.0, 1000.0, True)}
 LIMITS |= {name: (0.0, 1e-6, False) for name in DELAY_NAMES + PHASES_NAMES}
+LIMITS |= {name: (0.0, 1e-6, True) for name in DAC_TAU_NAMES}
 
 COMMENTS = {
     "parasitic_p": "dac_array weights and top-plate parasitics, farads",
@@ -54,7 +56,7 @@ COMMENTS = {
     "ckb_high0": "ckb high time at each delay code, seconds",
     "ckb_low0": "ckb low time at each delay code, seconds",
     "clk_to_drive": "clk rising to drive rising, and track_req rising to drive falling, seconds",
-    "dac_tau": "dac settling time constant with its driver, slowest group, seconds",
+    "dac_tau8": "dac settling time constant of each group's step with its driver, seconds",
     "sampling_offset": "top_p - top_n that sampling leaves at zero input, volts",
     "temperature": "array temperature for kT/C, kelvin",
 }
@@ -94,7 +96,8 @@ def ideal(bit_period=IDEAL_BIT_PERIOD, parasitic=0.0, high_share=0.5,
         values[f"ckb_high{code}"] = float(period) * high_share
         values[f"ckb_low{code}"] = float(period) * (1 - high_share)
     values |= {"clk_to_drive": drive_delay, "track_req_to_drive": drive_delay}
-    values |= {"dac_tau": 0.0, "sampling_offset": 0.0, "temperature": 0.0}
+    values |= {name: 0.0 for name in DAC_TAU_NAMES}
+    values |= {"sampling_offset": 0.0, "temperature": 0.0}
     return values
 
 

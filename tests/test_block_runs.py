@@ -388,7 +388,7 @@ def test_settling_tau_fails_on_a_bad_step(damage):
 
 
 @pytest.mark.parametrize("slowest", [8, 0, 4])
-def test_dac_tau_is_the_slowest_group(slowest):
+def test_each_group_keeps_its_own_time_constant(slowest):
     taus = {group: 0.5e-9 + 0.02e-9 * group for group in runs.STEP_GROUPS}
     taus[slowest] = 1.4e-9
     time, wave, sizes = group_steps(taus)
@@ -398,7 +398,9 @@ def test_dac_tau_is_the_slowest_group(slowest):
         assert tau == pytest.approx(taus[group], rel=0.02), group
         assert step == pytest.approx(sizes[group], rel=0.01), group
     figures = runs.settling_figures(time, wave)
-    assert figures["dac_tau"] == pytest.approx(1.4e-9, rel=0.02)
+    assert figures[f"dac_tau{slowest}"] == pytest.approx(1.4e-9, rel=0.02)
+    for group in runs.STEP_GROUPS:
+        assert figures[f"dac_tau{group}"] == pytest.approx(taus[group], rel=0.02), group
     assert figures["sampling_offset"] == pytest.approx(0.4e-3, rel=1e-6)
 
 

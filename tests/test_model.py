@@ -116,7 +116,7 @@ def test_late_drive_fall_spoils_the_next_conversion(binary, tmp_path):
         assert bool(np.all(valid[SEARCH:])) == valid_after, delay
 
 
-@pytest.mark.parametrize("name, value", [("dac_tau", 2e-9), ("comparator_recovery", 20e-9)])
+@pytest.mark.parametrize("name, value", [("dac_tau8", 2e-9), ("comparator_recovery", 20e-9)])
 def test_slow_settling_holds_the_previous_level(binary, tmp_path, name, value):
     # Code 766 is decided 0 on up8 by 1.5 LSB. A slow step still carries the input 256 LSB
     # above the new level, so the decision is 1 and the code ends at 768 or above.
@@ -126,6 +126,14 @@ def test_slow_settling_holds_the_previous_level(binary, tmp_path, name, value):
     values[name] = value
     codes, _ = convert(binary, tmp_path, values, centres([766]))
     assert codes[0] >= 768
+
+
+def test_each_group_settles_with_its_own_time_constant(binary, tmp_path):
+    # the same slow constant on group 3 leaves the up8 decision of code 766 alone
+    values = parameters.ideal()
+    values["dac_tau3"] = 2e-9
+    codes, _ = convert(binary, tmp_path, values, centres([766]))
+    assert list(codes) == [766]
 
 
 # noise
@@ -269,7 +277,8 @@ def test_ring_completes_a_pulse_that_the_clk_edge_cuts(timing_binary, tmp_path):
 @pytest.mark.parametrize("replace", [
     ("ckb_high7 ", "# ckb_high7 "),
     ("ckb_low12 ", "# ckb_low12 "),
-    ("dac_tau ", "dac_tau 1e-9 "),
+    ("dac_tau8 ", "dac_tau8 1e-9 "),
+    ("dac_tau0 ", "dac_tau9 "),
     ("comparator_noise 0.000000000000e+00", "comparator_noise -1.000000000000e-04"),
     ("ckb_high3 ", "ckb_high03 "),
     ("ckb_low15 ", "ckb_low16 "),
@@ -341,7 +350,7 @@ def test_parameter_writer_refuses_a_bad_set(tmp_path, damage):
     elif damage == "negative":
         values["comparator_noise"] = -1e-4
     else:
-        values["dac_tau"] = float("nan")
+        values["dac_tau5"] = float("nan")
     with pytest.raises(parameters.ParameterError):
         parameters.write(tmp_path / "model.params", values)
 
