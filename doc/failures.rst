@@ -298,6 +298,11 @@ Model settling on the slowest group
    58.6 dB (same bench and corner). One time constant cannot hold a group's delay, so the model
    still settles bit 8 more slowly than the array does. Group 3's switches and driver are where the
    time goes.
+   The DNL of the same model then read 2.98 LSB and its INL 3.03 LSB at ss_cold (dynamic bench at
+   ss_cold, model with block parameters), because a bit 8 step settled with group 3's constant is
+   still millivolts short at the latch edge near every carry of bit 7. The model now takes each
+   group's own constant (dac_tau8 to dac_tau0) for the step of that group, and group 8's for a
+   change of drive.
 
 Step run time
    With a step of every group the step run spans 104 ns instead of 26 ns and took 77 s of CPU at
