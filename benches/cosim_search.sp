@@ -46,16 +46,19 @@ meas tran code1_v find v(code1) at=2140n
 meas tran code0_v find v(code0) at=2140n
 let code = 8 * (code3_v gt level) + 4 * (code2_v gt level) + 2 * (code1_v gt level) + (code0_v gt level)
 meas tran drive_at when v(drive)=$&level rise=1 td=1900n
+meas tran rise_first when v(ckb)=$&level rise=1 td=1900n
+meas tran fall_first when v(ckb)=$&level fall=1 td=1900n
 meas tran rise_second when v(ckb)=$&level rise=2 td=1900n
 meas tran rise_fourth when v(ckb)=$&level rise=4 td=1900n
 meas tran tenth_fall when v(ckb)=$&level fall=10 td=1900n
 let tbit_ns = (rise_fourth - rise_second) / 2 * 1e9
-let twelve_cycles_ns = (drive_at - 1900n) * 1e9 + 12 * tbit_ns
+* the search passes a code whose twelfth falling edge of ckb comes before the next clk edge
+let twelfth_fall_ns = (fall_first - 1900n) * 1e9 + 11 * tbit_ns
 let last_decision_ns = (tenth_fall - 1900n) * 1e9
 echo cal_conversions = $&cal_conversions
 echo code = $&code
 echo tbit_ns = $&tbit_ns
-echo twelve_cycles_ns = $&twelve_cycles_ns
+echo twelfth_fall_ns = $&twelfth_fall_ns
 echo last_decision_ns = $&last_decision_ns
 .endc
 .end
