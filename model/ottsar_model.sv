@@ -6,6 +6,8 @@ module ottsar_model #(
   parameter real   VREFN          = 0.525,
   parameter real   VCM            = 0.9,
   parameter real   CONTROL_DELAY  = 2.3,
+  // the routed controller's setup budget for dec, as in the co-simulation's dec bridge
+  parameter real   DEC_SETUP      = 1.5,
   parameter int    SEED           = 1
 ) (
   input  logic       clk,
@@ -40,7 +42,7 @@ module ottsar_model #(
 
   localparam int PARASITIC_P = 0, PARASITIC_N = 1, OFFSET = 2, NOISE = 3, RECOVERY = 4,
                  SAMPLING_OFFSET = 5, TEMPERATURE = 6, CLK_TO_DRIVE = 7,
-                 TRACK_REQ_TO_DRIVE = 8, SCALARS = 9;
+                 TRACK_REQ_TO_DRIVE = 8, DECISION = 9, SCALARS = 10;
 
   localparam real BOLTZMANN = 1.380649e-23;
   // the comparator bench's recovery criterion: a 0.375 V step, then a 0.25 LSB residue
@@ -75,6 +77,7 @@ module ottsar_model #(
   real comparator_offset;
   real comparator_noise;
   real recovery_tau;
+  real comparator_decision;
   real ckb_high [0:CODES-1];
   real ckb_low [0:CODES-1];
   real clk_to_drive;
@@ -118,7 +121,7 @@ module ottsar_model #(
   // parameter file
   // One name and value a line, in SI units: ph8 to ph0 and ph_dummy for each half (ph, pl,
   // nh, nl), parasitic_p and parasitic_n, comparator_offset, comparator_noise,
-  // comparator_recovery, ckb_high0 to ckb_high15, ckb_low0 to ckb_low15, clk_to_drive,
+  // comparator_recovery, comparator_decision, ckb_high0 to ckb_high15, ckb_low0 to ckb_low15, clk_to_drive,
   // track_req_to_drive, dac_tau8 to dac_tau0, sampling_offset and temperature. Lines starting with # are
   // comments. The simulation stops on a missing file, an unknown, repeated or missing name,
   // or a value outside its range.
@@ -155,6 +158,8 @@ module ottsar_model #(
       return NOISE;
     if (name == "comparator_recovery")
       return RECOVERY;
+    if (name == "comparator_decision")
+      return DECISION;
     if (name == "sampling_offset")
       return SAMPLING_OFFSET;
     if (name == "temperature")
@@ -189,7 +194,7 @@ module ottsar_model #(
       PARASITIC_P, PARASITIC_N: return value >= 0.0 && value < 1e-9;
       OFFSET, SAMPLING_OFFSET:  return value >= -0.1 && value < 0.1;
       NOISE:                    return value >= 0.0 && value < 0.1;
-      RECOVERY:                 return value >= 0.0 && value < 1e-6;
+      RECOVERY, DECISION:       return value >= 0.0 && value < 1e-6;
       TEMPERATURE:              return value >= 0.0 && value < 1000.0;
       CLK_TO_DRIVE, TRACK_REQ_TO_DRIVE: return value > 0.0 && value < 1e-6;
       default:                  return 1'b0;
@@ -320,6 +325,7 @@ module ottsar_model #(
     comparator_offset = scalar[OFFSET];
     comparator_noise  = scalar[NOISE];
     recovery_tau      = 1e9 * scalar[RECOVERY] / $ln(RECOVERY_STEP / RECOVERY_RESIDUE);
+    comparator_decision = 1e9 * scalar[DECISION];
     sampling_offset   = scalar[SAMPLING_OFFSET];
     temperature       = scalar[TEMPERATURE];
     clk_to_drive       = 1e9 * scalar[CLK_TO_DRIVE];
@@ -500,11 +506,17 @@ module ottsar_model #(
   end
 
   // comparator
-  // The latch holds the decision until the next rising edge.
+  // The decision is taken on the level at the rising edge and reaches the controller's
+  // registers DEC_SETUP after the comparator's decision time, so a decision that comes too
+  // late in the ckb pulse leaves the previous one registered. The latch holds it until the
+  // next decision.
+  initial dec = 1'b0;
+
   always @(posedge ckb or negedge rst_n)
     if (!rst_n)
       dec <= 1'b0;
     else
-      dec <= preamp_level($realtime) - comparator_offset + comparator_noise * unit_normal() > 0.0;
+      dec <= #(comparator_decision + DEC_SETUP)
+             preamp_level($realtime) - comparator_offset + comparator_noise * unit_normal() > 0.0;
 
 endmodule

@@ -285,13 +285,14 @@ def write_comparator_deck(path, header, netlist):
 
 
 def read_comparator(log):
-    """Offset and noise in volts and recovery in seconds from the comparator deck's figures."""
-    found = printed_figures(log, ["offset_mv", "noise_mv", "recovery_ns"])
-    if not found["noise_mv"] >= 0 or not found["recovery_ns"] > 0:
+    """Offset and noise in volts, recovery and decision time in seconds, from the comparator deck's figures."""
+    found = printed_figures(log, ["offset_mv", "noise_mv", "recovery_ns", "decision_ns"])
+    if not found["noise_mv"] >= 0 or not found["recovery_ns"] > 0 or not found["decision_ns"] > 0:
         raise BlockRunError(f"comparator figures out of range: {found}")
     return {"comparator_offset": found["offset_mv"] * 1e-3,
             "comparator_noise": found["noise_mv"] * 1e-3,
-            "comparator_recovery": found["recovery_ns"] * 1e-9}
+            "comparator_recovery": found["recovery_ns"] * 1e-9,
+            "comparator_decision": found["decision_ns"] * 1e-9}
 
 
 def measure_comparator(header, netlist, work):

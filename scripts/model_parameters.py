@@ -28,7 +28,8 @@ def weight_name(half, group):
 
 WEIGHT_NAMES = [weight_name(half, group) for half in HALVES for group in GROUPS]
 ARRAY_NAMES = WEIGHT_NAMES + ["parasitic_p", "parasitic_n"]
-COMPARATOR_NAMES = ["comparator_offset", "comparator_noise", "comparator_recovery"]
+COMPARATOR_NAMES = ["comparator_offset", "comparator_noise", "comparator_recovery",
+                    "comparator_decision"]
 HIGH_NAMES = [f"ckb_high{code}" for code in range(CODES)]
 LOW_NAMES = [f"ckb_low{code}" for code in range(CODES)]
 DELAY_NAMES = HIGH_NAMES + LOW_NAMES
@@ -42,7 +43,7 @@ NAMES = (ARRAY_NAMES + COMPARATOR_NAMES + DELAY_NAMES + PHASES_NAMES + SETTLING_
 LIMITS = {name: (0.0, 1e-9, False) for name in WEIGHT_NAMES}
 LIMITS |= {"parasitic_p": (0.0, 1e-9, True), "parasitic_n": (0.0, 1e-9, True)}
 LIMITS |= {"comparator_offset": (-0.1, 0.1, True), "comparator_noise": (0.0, 0.1, True),
-           "comparator_recovery": (0.0, 1e-6, True),
+           "comparator_recovery": (0.0, 1e-6, True), "comparator_decision": (0.0, 1e-6, True),
            "sampling_offset": (-0.1, 0.1, True),
            "temperature": (0.0, 1000.0, True)}
 LIMITS |= {name: (0.0, 1e-6, False) for name in DELAY_NAMES + PHASES_NAMES}
@@ -53,6 +54,7 @@ COMMENTS = {
     "comparator_offset": "comparator offset at its input (inp - inn), volts",
     "comparator_noise": "comparator noise at its input, volts rms, an estimate from .noise",
     "comparator_recovery": "comparator recovery from a 0.375 V step to 0.25 LSB, seconds",
+    "comparator_decision": "comparator decision time at a 0.1 LSB input, from ckb rising, seconds",
     "ckb_high0": "ckb high time at each delay code, seconds",
     "ckb_low0": "ckb low time at each delay code, seconds",
     "clk_to_drive": "clk rising to drive rising, and track_req rising to drive falling, seconds",
@@ -91,7 +93,8 @@ def ideal(bit_period=IDEAL_BIT_PERIOD, parasitic=0.0, high_share=0.5,
     values = {weight_name(half, group): UNITS[group] * UNIT_FARADS
               for half in HALVES for group in GROUPS}
     values |= {"parasitic_p": parasitic, "parasitic_n": parasitic}
-    values |= {"comparator_offset": 0.0, "comparator_noise": 0.0, "comparator_recovery": 0.0}
+    values |= {"comparator_offset": 0.0, "comparator_noise": 0.0, "comparator_recovery": 0.0,
+               "comparator_decision": 0.0}
     for code, period in enumerate(periods):
         values[f"ckb_high{code}"] = float(period) * high_share
         values[f"ckb_low{code}"] = float(period) * (1 - high_share)

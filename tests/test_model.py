@@ -128,6 +128,18 @@ def test_slow_settling_holds_the_previous_level(binary, tmp_path, name, value):
     assert codes[0] >= 768
 
 
+def test_a_decision_later_than_the_pulse_registers_the_previous_one(binary, tmp_path):
+    # ideal ckb is 7.5 ns high, and dec reaches the registers 1.5 ns after the decision time
+    values = parameters.ideal()
+    wanted = [300, 766]
+    values["comparator_decision"] = 5.5e-9
+    codes, _ = convert(binary, tmp_path, values, centres(wanted))
+    assert list(codes) == wanted
+    values["comparator_decision"] = 6.5e-9
+    codes, _ = convert(binary, tmp_path, values, centres(wanted))
+    assert list(codes) != wanted
+
+
 def test_each_group_settles_with_its_own_time_constant(binary, tmp_path):
     # the same slow constant on group 3 leaves the up8 decision of code 766 alone
     values = parameters.ideal()
