@@ -310,6 +310,9 @@ on a missing, repeated, unknown or garbled entry.
    * - comparator_recovery
      - s
      - recovery from a 0.375 V step, same deck
+   * - comparator_decision
+     - s
+     - time from the rising edge of ckb to dec at a 0.1 LSB input, same deck
    * - ckb_high0 to ckb_high15, ckb_low0 to ckb_low15
      - s
      - the delay line's ckb high and low time at each code
@@ -317,10 +320,10 @@ on a missing, repeated, unknown or garbled entry.
      - s
      - the phases' delay from clk rising to drive rising and from track_req rising to drive
        falling, with the loads of the top level
-   * - dac_tau, sampling_offset
+   * - dac_tau8 to dac_tau0, sampling_offset
      - s, V
-     - the slowest time constant of a step of each group (bit 8 down to bit 0) of the extracted
-       array with its driver, and the top-plate offset that sampling leaves
+     - the time constant of a step of each group (bit 8 down to bit 0) of the extracted array with
+       its driver, timed to 2 % of its own step, and the top-plate offset that sampling leaves
    * - temperature
      - C
      - the corner's, for the array's kT/C
@@ -328,8 +331,11 @@ on a missing, repeated, unknown or garbled entry.
 The model samples both inputs at each rising edge of clk, draws kT/C on each top plate from its
 whole capacitance, and conserves charge on the top plates as the controller moves up and dn, which
 reach the DAC 2.3 ns after the controller sets them (the routed controller's slowest delay). Each
-decision sees the DAC's step settled with dac_tau, followed by the preamplifier with its recovery,
-plus the comparator's offset and a seeded normal draw of its noise. drive rises clk_to_drive after
+decision sees the DAC's step settled with the time constant of the group that moved, followed by
+the preamplifier with its recovery, plus the comparator's offset and a seeded normal draw of its
+noise, and reaches the controller's registers comparator_decision plus the 1.5 ns setup budget for
+dec after the rising edge of ckb, so that a decision too late in the pulse leaves the previous one
+registered. drive rises clk_to_drive after
 the clk edge that starts a conversion and falls track_req_to_drive after track_req. The bit clock
 first rises half a bit after drive and then gives the high and low time of the current code, so the
 start-up search runs as in silicon. ``+ottsar_model_seed=N`` sets the noise

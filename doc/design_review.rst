@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the plan.
 They worked concrete cases by hand and ran no simulation. A second reading of the plan added the cases
 R2-1 to R2-4, also found by hand. The first circuit was then read as a whole, with the waveforms of a
-sign-off run, which added R3-1 to R3-7. Each line names the failing case, its severity, the fix and the
+sign-off run, which added R3-1 to R3-7. The signed-off converter with its drawn array was read the
+same way, with one-block decks at single corners and a held-out input sequence on a copy of the
+conversion bench, which added R4-1 to R4-9, and the plan for lower power was broken by hand, which
+added R5-1 to R5-5. Each line names the failing case, its severity, the fix and the
 run or test that covers it now. A case whose covering run is not built yet says so.
 
 .. list-table::
@@ -152,3 +155,71 @@ run or test that covers it now. A case whose covering run is not built yet says 
      - The 1.0 um unit stays. The README says which model the DNL and INL figures rest on and what
        the older figure would give.
      - linearity rows, 20 seeds at tt; README, section on capacitor mismatch
+   * - R4-1
+     - At ss_cold ckb was 8.47 ns high and 7.50 ns low, so the bit 8 step reached its latch edge
+       0.41 LSB short of its settled value, and the bit 8 thresholds moved by about 0.7 LSB.
+     - serious
+     - ckb is high for about a third of the bit, from the NOR of two ring taps five stages apart, so
+       the DAC settles for the rest.
+     - conversion.settle_error_lsb against the project row settling (0.25 LSB, every group, every
+       corner); dynamic.dnl_lsb and inl_lsb against model_dnl and model_inl at every corner
+   * - R4-2
+     - The model's bit clock was a 50 % square wave and its drive rose 1.0 ns after clk, against
+       8.47 / 7.50 ns and 1.8 to 2.8 ns in the transistors.
+     - serious
+     - The delay-line block run measures the high and low time at each code and the phases block
+       run the delay from clk and track_req to drive. The model takes all of them.
+     - conversion.model_error_lsb against model_agreement; tests/test_model.py and
+       tests/model_timing_tb.sv
+   * - R4-3
+     - The comparator's offset with the kit's mismatch reached 8.45 mV at the comparator, up to
+       19 mV at the input, against 3 mV of full-scale margin an end. Every bench ran without
+       mismatch.
+     - serious
+     - The comparator is sized for offset as well as noise, and the H dummy and groups 0 and 1
+       sample vcm, so the full scale is 3.0 x 512/508 Vpp.
+     - comparator_offset.offset_input_mv over 20 mismatch seeds against the project row
+       comparator_offset; conversion.fs_margin_mv against fs_margin
+   * - R4-5
+     - The sampling stimulus delayed the controller's outputs by 1.0 ns and cleared up and dn when
+       track_req rose, so the sampling bench tracked 1.3 ns longer than the converter and from the
+       reset pattern.
+     - minor
+     - The stimulus follows the controller: 2.3 ns after the launching edge, with up and dn held
+       until the next conversion clears them.
+     - sampling.sfdr_db; tests/test_sampling_stimulus.py
+   * - R4-9
+     - On a held-out input sequence at ss_cold, the sixth decision was taken while the top plates
+       were still settling across zero after the 16-unit step, and one code came out 2 LSB from the
+       model.
+     - serious
+     - The pulse of R4-1 gives every group about 7.8 ns after the controller's 2.3 ns at ss_cold.
+       The step block run times every group, and the model settles each group's step with that
+       group's own time constant.
+     - conversion.settle_error_lsb for the worst group at every corner; dynamic.dnl_lsb
+   * - R5-1
+     - A 3 ns ckb pulse left no time for the controller's setup of dec, the constraints described
+       ckb as a 7 ns square wave, and neither the co-simulation nor the model could show a late
+       decision.
+     - serious
+     - ckb's high time is about a third of the bit. flow/constraint.sdc describes ckb by its
+       shortest measured high and low times and dec by its measured arrival, the co-simulation's
+       dec bridge and the model delay dec by the 1.5 ns setup budget, and the model takes the
+       comparator's decision time.
+     - conversion.decision_margin_ns against decision_margin at every corner; flow.dec_setup_ns
+       against flow_dec_setup; flow_setup; tests/test_model.py (late decision)
+   * - R5-2
+     - A full scale of 3.0 x 512/511 Vpp asks for a comparator offset below 0.73 mV rms, which needs
+       input devices that halve the array gain.
+     - serious
+     - The full scale is sized from the offset: the H dummy and groups 0 and 1 sample vcm, which
+       gives 3.0 x 512/508 = 3.024 Vpp, and a row holds the offset over 20 seeds to the same figure
+       as the full-scale margin.
+     - comparator_offset (samples = 20) and fs_margin
+   * - R5-4
+     - With the shorter pulse the twelfth falling edge of a trial comes earlier, so the search can
+       pass slower codes and leave less tracking time than the sampling bench assumed.
+     - minor
+     - The tracking time of the sampling bench is taken again from the crossed conversions of
+       make sweep.
+     - sweep/conversions.md; sampling.sfdr_db
