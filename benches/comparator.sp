@@ -1,19 +1,9 @@
-comparator testbench: noise estimate, offset search, recovery from a 0.375 V step
+comparator testbench: offset, noise estimate, recovery, and the sweep that scripts/comparator_measure.py reads
 
 .csparam vdd_c = {vdd}
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14
 
-* supplies, comparator on its own so its power reads alone
-vsupply vdd 0 {vdd}
 vsupply_cmp vdd_cmp 0 {vdd}
-
-* reference and bias
-vref_p ref_p 0 {vrefp}
-vref_n ref_n 0 {vrefn}
-rref_p ref_p vrefp 100
-rref_n ref_n vrefn 100
-xbias vrefp vrefn vcm ibias_cmp ibias_dl vdd 0 bias
-xm_delay_bias ibias_dl ibias_dl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * differential input through 100 ohm into the dac capacitance
 * source resistors are noiseless so that .noise reads the comparator alone
@@ -28,23 +18,32 @@ cdac_n in_n_dac 0 2.7p
 vprobe_p in_p_dac inp 0
 vprobe_n in_n_dac inn 0
 
-* bit clock as from the delay line, 16 ns period
-* ckb_hold lifts ckb to vdd for the latch noise operating point only
-vckb ckb_pulse 0 pulse(0 {vdd} 2n 0.3n 0.3n 7.7n 16n)
+* bit clock, 5 ns high and 9 ns low, the shortest low phase the cell must reset in
+* ckb_hold lifts ckb to vdd for the noise operating points only
+vckb ckb_pulse 0 pulse(0 {vdd} 2n 0.3n 0.3n 4.7n 14n)
 vckb_hold ckb ckb_pulse dc 0
 
-xdut inp inn ckb dec ibias_cmp vdd_cmp 0 comparator
+xdut inp inn ckb dec vdd_cmp 0 comparator
 * controller input and wiring
 cdec dec 0 5f
 
-* latch noise fixture, open (1 Tohm) except in the last analysis
-* it drives the latch inputs from latch_diff and holds the latch nodes at vdd
-vlatch_cm latch_cm 0 dc 1.3
-vlatch_diff latch_diff 0 dc 0 ac 1
-elatch_p latch_p latch_cm latch_diff 0 0.5
-elatch_n latch_n latch_cm latch_diff 0 -0.5
-rforce_amp_p latch_p xdut.amp_p 1e12 noisy=0
-rforce_amp_n latch_n xdut.amp_n 1e12 noisy=0
+* The preamplifier outputs keep their common mode from one decision to the next and have
+* no dc path, so every run starts them near where decisions leave them.
+.ic v(xdut.out_p)=0.9 v(xdut.out_n)=0.9
+
+* freezing fixture, open (1 Tohm) except in the noise analyses
+vfreeze_cm freeze_cm 0 dc 0.9
+vfreeze_diff freeze_diff 0 dc 0 ac 1
+efreeze_p freeze_p freeze_cm freeze_diff 0 0.5
+efreeze_n freeze_n freeze_cm freeze_diff 0 -0.5
+rforce_out_p freeze_p xdut.out_p 1e12 noisy=0
+rforce_out_n freeze_n xdut.out_n 1e12 noisy=0
+vfreeze_top freeze_top 0 dc 1.8
+vfreeze_bottom freeze_bottom 0 dc 0
+rforce_top freeze_top xdut.vddr 1e12 noisy=0
+rforce_bottom freeze_bottom xdut.vssr 1e12 noisy=0
+rforce_enable vdd_cmp xdut.amp_en 1e12 noisy=0
+rforce_enable_b 0 xdut.amp_en_b 1e12 noisy=0
 rforce_int_set vdd_cmp xdut.int_set 1e12 noisy=0
 rforce_int_reset vdd_cmp xdut.int_reset 1e12 noisy=0
 rforce_set vdd_cmp xdut.set_n 1e12 noisy=0
@@ -52,78 +51,182 @@ rforce_reset vdd_cmp xdut.reset_n 1e12 noisy=0
 
 .control
 set num_threads=1
+set filetype=binary
 
-* every vector is declared here, in the const plot, so that it outlives
-* the analysis plots
+* every vector lives in the const plot, so that it outlives the analysis plots
 let vdd_v = vdd_c
 let half = vdd_v/2
+let period = 14n
+let first_edge = 2.15n
+let lsb = 1.465m
 let failed = 0
-let amp_cm = 0
-let a0 = 0
-let cin_ff = 0
-let preamp_noise = 0
-let latch_noise = 0
-let low = -10m
-let high = 10m
-let middle = 0
-let d_low = 0
-let d_high = 0
-let d_end = 0
-let wrong = 0
-let offset = 0
 let k = 0
-let lsb_quarter = 0.37m
+let t_edge = 0
+let t_cross = 0
+let t_latch = 0
+let t_enable = 0
+let t_mid = 0
+let charge = 0
+let value = 0
+let start = 0
+let cin_ff = 0
+let gain = 0
+let out_plus = 0
+let out_minus = 0
+let out_p_mid = 0
+let out_n_mid = 0
+let top_mid = 0
+let bottom_mid = 0
+let out_cm_latch = 0
+let window_fia = 0
+let window_latch = 0
+let fia_noise = 0
+let latch_noise = 0
+let d_end = 0
+let low = -2m
+let high = 2m
+let middle = 0
+let offset = 0
+let wrong = 0
 let polarity = 1
 let final = 0
-let start = 0
 let d_short = 0
 let d_long = 0
 let trial = 0
 let t1 = 0
 let t2 = 0
 let recovery = 0
-let decision = 0
-let power = 0
-let supply = 0
-let t_cross = 0
-let t_found = 0
-let t_int = 0
 let level = vdd_v - 0.4
 
-* preamplifier gain, input capacitance and noise, ckb low
-op
-let amp_cm = v(xdut.amp_p)
-ac dec 20 1k 100g
-let a0 = mag(v(xdut.amp_p,xdut.amp_n))[0]
-ac lin 1 10meg 10meg
-let cin_ff = 1e15*imag(i(vprobe_p)/v(inp))/(2*pi*10e6)
-noise v(xdut.amp_p,xdut.amp_n) vin_diff dec 20 1k 100g
-let preamp_noise = onoise_total/a0
-
-* offset: bisection over single decisions, each from a fresh operating point
-alter vin_diff dc = $&low
-alter @vin_diff[pwl] = [ 0 $&low 30n $&low ]
-tran 20p 9.9n
-let d_low = v(dec)[length(v(dec))-1]
-alter vin_diff dc = $&high
-alter @vin_diff[pwl] = [ 0 $&high 30n $&high ]
-tran 20p 9.9n
-let d_high = v(dec)[length(v(dec))-1]
-if d_low gt half
-  let failed = 1
-  echo "offset search: dec is high at -10 mV"
+* sweep
+* Four warm-up decisions, the last at +10 mV, then each amplitude at -a and +a, so that
+* dec changes at every decision. The input moves 2.35 ns into each low phase.
+let warm = 4
+compose amplitudes values 0.1m 0.1465m 0.25m 0.36625m 1m 2.5m 5m 10m 25m 50m 100m
+let count = length(amplitudes)
+let cycles = warm + 2*count
+let inputs = vector(cycles)
+let k = 0
+while k lt warm
+  let inputs[k] = -10m
+  let k = k + 1
 end
-if d_high lt half
+let inputs[warm-1] = 10m
+let k = 0
+while k lt count
+  let inputs[warm + 2*k] = -amplitudes[k]
+  let inputs[warm + 1 + 2*k] = amplitudes[k]
+  let k = k + 1
+end
+let value = inputs[0]
+set points = "0 $&value"
+let k = 1
+while k lt cycles
+  let t1 = first_edge + period*k - 6.65n
+  let t2 = t1 + 0.5n
+  let start = inputs[k-1]
+  let value = inputs[k]
+  set points = "$points $&t1 $&start $&t2 $&value"
+  let k = k + 1
+end
+let stop = first_edge + period*cycles + 1n
+alter @vin_diff[pwl] = [ $points ]
+tran 20p $&stop
+write comparator_sweep.raw v(ckb) v(dec) v(inp) v(inn) v(xdut.clk_latch) i(vsupply_cmp)
+
+* schedule of the measured decisions, for the post script
+echo "# vdd (V), then one line a decision: nominal ckb edge (s), input difference (V)" > comparator_schedule.txt
+echo "$&vdd_v" >> comparator_schedule.txt
+let k = warm
+while k lt cycles
+  let t_edge = first_edge + period*k
+  let value = inputs[k]
+  echo "$&t_edge $&value" >> comparator_schedule.txt
+  let k = k + 1
+end
+
+* input capacitance: charge into inp for the 20 mV step ahead of the last warm-up
+* decision, less the charge of the same window one period earlier
+let t1 = first_edge + (warm-2)*period - 7n
+let t2 = t1 + 6.5n
+meas tran charge integ i(vprobe_p) from=$&t1 to=$&t2 > /dev/null
+let value = charge
+let t1 = t1 + period
+let t2 = t2 + period
+meas tran charge integ i(vprobe_p) from=$&t1 to=$&t2 > /dev/null
+let cin_ff = 1e15*(charge - value)/10m
+
+* preamplifier gain at the latch edge from the decisions at -1 mV and +1 mV, and the
+* operating points of the noise estimate from the decision at +0.25 LSB
+let out_diff = v(xdut.out_p) - v(xdut.out_n)
+let k = warm
+while k lt cycles
+  let t_edge = first_edge + period*k
+  let value = inputs[k]
+  let t_latch = -1
+  meas tran t_latch when v(xdut.clk_latch)=$&half rise=1 td=$&t_edge > /dev/null
+  if t_latch lt 0
+    let failed = 1
+    echo "sweep: the latch clock did not rise after decision $&k"
+  end
+  if failed = 0 and abs(value) gt 0.99m and abs(value) lt 1.01m
+    meas tran start find out_diff at=$&t_latch > /dev/null
+    if value gt 0
+      let out_plus = start
+    else
+      let out_minus = start
+    end
+  end
+  if failed = 0 and value gt 0.24*lsb and value lt 0.26*lsb
+    let t_enable = -1
+    meas tran t_enable when v(xdut.amp_en)=$&half rise=1 td=$&t_edge > /dev/null
+    let window_fia = t_latch - t_enable
+    let t_mid = t_enable + window_fia/2
+    meas tran out_p_mid find v(xdut.out_p) at=$&t_mid > /dev/null
+    meas tran out_n_mid find v(xdut.out_n) at=$&t_mid > /dev/null
+    meas tran top_mid find v(xdut.vddr) at=$&t_mid > /dev/null
+    meas tran bottom_mid find v(xdut.vssr) at=$&t_mid > /dev/null
+    meas tran out_cm_latch find v(xdut.out_p) at=$&t_latch > /dev/null
+    let t_cross = -1
+    meas tran t_cross when v(xdut.set_n)=$&level fall=1 td=$&t_latch > /dev/null
+    let window_latch = t_cross - t_latch
+    if t_enable lt 0 or t_cross lt 0
+      let failed = 1
+      echo "noise windows: the preamplifier or the latch did not switch"
+    end
+  end
+  let k = k + 1
+end
+let gain = (out_plus - out_minus)/2m
+if gain lt 1
   let failed = 1
-  echo "offset search: dec is low at +10 mV"
+  echo "preamplifier gain $&gain at the latch edge is below 1"
+end
+
+* offset: bisection over the fourth decision of runs that hold the input
+let stop = first_edge + 3*period + 4n
+let value = low
+alter @vin_diff[pwl] = [ 0 $&value 80n $&value ]
+tran 20p $&stop
+let d_end = v(dec)[length(v(dec))-1]
+if d_end gt half
+  let failed = 1
+  echo "offset search: dec is high at -2 mV"
+end
+let value = high
+alter @vin_diff[pwl] = [ 0 $&value 80n $&value ]
+tran 20p $&stop
+let d_end = v(dec)[length(v(dec))-1]
+if d_end lt half
+  let failed = 1
+  echo "offset search: dec is low at +2 mV"
 end
 if failed = 0
   let k = 0
-  while k lt 16
+  while k lt 12
     let middle = (low + high)/2
-    alter vin_diff dc = $&middle
-    alter @vin_diff[pwl] = [ 0 $&middle 30n $&middle ]
-    tran 20p 9.9n
+    alter @vin_diff[pwl] = [ 0 $&middle 80n $&middle ]
+    tran 20p $&stop
     let d_end = v(dec)[length(v(dec))-1]
     if d_end gt half
       let high = middle
@@ -137,67 +240,39 @@ if failed = 0
   echo "offset_mv = $&offset_mv"
 end
 
-* recovery: the first decision sees the large input, the step comes
-* during ckb low and the second ckb edge (18.15 ns) decides the residual
-* dac capacitance is removed so that dac settling is not counted here
+* recovery
+* Three decisions on a large input, then the step during the low phase, and the fourth
+* edge decides the residue. The dac capacitance is removed so that its settling is not
+* counted here.
 alter cdac_p = 1e-18
 alter cdac_n = 1e-18
+let t_edge = first_edge + 3*period
+let stop = t_edge + 4n
 while polarity gt -2
   if failed = 0
-    let final = offset - polarity*lsb_quarter
+    let final = offset - polarity*0.25*lsb
     let start = final + polarity*0.375
     let d_short = 0.5n
-    let d_long = 7.3n
-    let t1 = 18.15n - d_long - 0.5n
+    let d_long = 8.3n
+    let t1 = t_edge - d_long - 0.5n
     let t2 = t1 + 1n
-    alter vin_diff dc = $&start
-    alter @vin_diff[pwl] = [ 0 $&start $&t1 $&start $&t2 $&final 40n $&final ]
-    tran 20p 25.9n
+    alter @vin_diff[pwl] = [ 0 $&start $&t1 $&start $&t2 $&final 80n $&final ]
+    tran 20p $&stop
     let d_end = v(dec)[length(v(dec))-1]
     let wrong = (polarity gt 0)*(d_end gt half) + (polarity lt 0)*(d_end lt half)
     if wrong gt 0
       let failed = 1
-      echo "recovery search: wrong decision with the step 7.3 ns ahead of ckb"
-    end
-  end
-  if failed = 0
-    let t_cross = -1
-    meas tran t_cross when v(dec)=half cross=1 td=18.15n > /dev/null
-    let t_found = t_cross - 18.15n
-    if t_found lt 0
-      let failed = 1
-      echo "decision time: dec did not switch after the second ckb edge"
-    end
-    if t_found gt decision
-      let decision = t_found
-    end
-    let t_cross = -1
-    if polarity gt 0
-      meas tran t_cross when v(xdut.reset_n)=level fall=1 td=18.15n > /dev/null
-    else
-      meas tran t_cross when v(xdut.set_n)=level fall=1 td=18.15n > /dev/null
-    end
-    let t_int = t_cross - 18.15n
-    if t_int lt 0
-      let failed = 1
-      echo "integration window: the latch did not switch"
-    end
-    let supply = 0
-    meas tran supply avg i(vsupply_cmp) from=2.15n to=18.15n > /dev/null
-    let t_found = 0 - vdd_v*supply
-    if t_found gt power
-      let power = t_found
+      echo "recovery search: wrong decision with the step 8.3 ns ahead of ckb"
     end
   end
   if failed = 0
     let k = 0
-    while k lt 10
+    while k lt 8
       let trial = (d_short + d_long)/2
-      let t1 = 18.15n - trial - 0.5n
+      let t1 = t_edge - trial - 0.5n
       let t2 = t1 + 1n
-      alter vin_diff dc = $&start
-      alter @vin_diff[pwl] = [ 0 $&start $&t1 $&start $&t2 $&final 40n $&final ]
-      tran 20p 25.9n
+      alter @vin_diff[pwl] = [ 0 $&start $&t1 $&start $&t2 $&final 80n $&final ]
+      tran 20p $&stop
       let d_end = v(dec)[length(v(dec))-1]
       let wrong = (polarity gt 0)*(d_end gt half) + (polarity lt 0)*(d_end lt half)
       if wrong gt 0
@@ -213,44 +288,63 @@ while polarity gt -2
   end
   let polarity = polarity - 2
 end
-if failed = 0
-  let recovery_ns = recovery*1e9
-  let decision_ns = decision*1e9
-  let power_uw = power*1e6
-  echo "recovery_ns = $&recovery_ns"
-  echo "decision_ns = $&decision_ns"
-  echo "power_uw = $&power_uw"
-end
 
-* latch noise: the latch input pair at the start of evaluation, driven
-* from latch_diff with the latch nodes held at vdd, then weighted by the
-* integration window t_int (sinc squared) and divided by the preamp gain
+* noise, an estimate
+* The preamplifier is frozen half-way through integration: every floating node is held at
+* its transient value, the outputs through 100 ohm, and the input-referred spectrum is
+* weighted by the integration window (sinc squared). The latch is taken at the start of
+* evaluation, driven from freeze_diff with its nodes held at vdd, weighted by its own
+* window and divided by the preamplifier's gain at the latch edge.
 if failed = 0
-  alter rforce_amp_p = 1m
-  alter rforce_amp_n = 1m
+  alter vckb_hold dc = $&vdd_v
+  alter vfreeze_cm dc = $&out_p_mid
+  alter vfreeze_top dc = $&top_mid
+  alter vfreeze_bottom dc = $&bottom_mid
+  let value = out_p_mid - out_n_mid
+  alter vfreeze_diff dc = $&value
+  alter rforce_out_p = 100
+  alter rforce_out_n = 100
+  alter rforce_top = 1m
+  alter rforce_bottom = 1m
+  alter rforce_enable = 1m
+  alter rforce_enable_b = 1m
   alter rforce_int_set = 1m
   alter rforce_int_reset = 1m
   alter rforce_set = 1m
   alter rforce_reset = 1m
-  alter vckb_hold dc = $&vdd_v
-  alter vlatch_cm dc = $&amp_cm
   op
-  noise v(xdut.int_set,xdut.int_reset) vlatch_diff dec 20 1k 100g
+  noise v(xdut.out_p,xdut.out_n) vin_diff dec 20 1k 100g
   setplot previous
-  let window = (sin(pi*frequency*t_int)/(pi*frequency*t_int))^2
+  let window = (sin(pi*frequency*window_fia)/(pi*frequency*window_fia))^2
+  let area = integ(inoise_spectrum^2*window)
+  let fia_noise = sqrt(area[length(area)-1])
+
+  alter vfreeze_cm dc = $&out_cm_latch
+  alter vfreeze_diff dc = 0
+  alter rforce_out_p = 1m
+  alter rforce_out_n = 1m
+  op
+  noise v(xdut.int_set,xdut.int_reset) vfreeze_diff dec 20 1k 100g
+  setplot previous
+  let window = (sin(pi*frequency*window_latch)/(pi*frequency*window_latch))^2
   let area = integ(inoise_spectrum^2*window)
   let latch_noise = sqrt(area[length(area)-1])
-
-  echo "estimate: preamplifier noise over its bandwidth, plus latch noise over its integration window"
-  let pre_mv = preamp_noise*1e3
-  let latch_mv = latch_noise*1e3/a0
-  let t_int_ns = t_int*1e9
-  echo "preamplifier $&pre_mv mV, latch $&latch_mv mV referred through gain $&a0, window $&t_int_ns ns"
-  let noise_mv = sqrt(pre_mv^2 + latch_mv^2)
-  echo "noise_mv = $&noise_mv"
 end
-echo "preamp_gain = $&a0"
-echo "cin_ff = $&cin_ff"
+
+if failed = 0
+  echo "estimate: preamplifier over its integration window, plus the latch over its own window referred through the preamplifier"
+  let fia_mv = fia_noise*1e3
+  let latch_mv = latch_noise*1e3/gain
+  let window_fia_ns = window_fia*1e9
+  let window_latch_ns = window_latch*1e9
+  echo "preamplifier $&fia_mv mV over $&window_fia_ns ns, latch $&latch_mv mV over $&window_latch_ns ns through gain $&gain"
+  let noise_mv = sqrt(fia_mv^2 + latch_mv^2)
+  let recovery_ns = recovery*1e9
+  echo "noise_mv = $&noise_mv"
+  echo "recovery_ns = $&recovery_ns"
+  echo "preamp_gain = $&gain"
+  echo "cin_ff = $&cin_ff"
+end
 .endc
 
 .end

@@ -15,9 +15,9 @@ vreset rst_n 0 pwl(0 0 40n 0 41n {vdd})
 * comparator decision stand-in, a fixed pattern
 vdecision dec 0 pulse(0 {vdd} 7n 0.2n 0.2n 18n 37n)
 
-xbias vrefp vrefn vcm ibias_cmp ibias_dl vdd 0 bias
+xbias vrefp vrefn vcm ibias_dl vdd 0 bias
 xdelay ring_en drive code3 code2 code1 code0 ckb ibias_dl vdd 0 delay_line
-xload vcm vcm ckb load_dec ibias_cmp vdd 0 comparator
+xload vcm vcm ckb load_dec vdd 0 comparator
 cwire ckb 0 15f
 
 * drive follows track_req through three inverters, as a stand-in for phases

@@ -8,7 +8,7 @@ rref_p vrefp_source vrefp 100
 vref_n vrefn_source 0 {vrefn}
 rref_n vrefn_source vrefn 100
 
-xbias vrefp vrefn vcm ibias_cmp ibias_dl vdd_bias 0 bias
+xbias vrefp vrefn vcm ibias_dl vdd_bias 0 bias
 
 * ring_en from the controller, drive from phases
 venable enable_source 0 pwl(0 0 2n 0 3n {vdd})
@@ -24,7 +24,7 @@ vcode0 code0 0 0
 xdelay ring_en drive code3 code2 code1 code0 ckb ibias_dl vdd 0 delay_line
 
 * comparator clock input and its routing
-xload vcm vcm ckb dec ibias_cmp vdd_load 0 comparator
+xload vcm vcm ckb dec vdd_load 0 comparator
 cwire ckb 0 15f
 
 .control

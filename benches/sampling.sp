@@ -26,7 +26,7 @@ vckb ckb 0 0
 .include $ROOT/benches/sampling_codes.inc
 
 * blocks
-xbias vrefp vrefn vcm ibias_cmp ibias_dl vdd_aux 0 bias
+xbias vrefp vrefn vcm ibias_dl vdd_aux 0 bias
 xboot_p vinp gate_p track vdd 0 bootstrap
 xboot_n vinn gate_n track vdd 0 bootstrap
 xboot_l vcm gate_l track vdd 0 bootstrap
@@ -45,7 +45,7 @@ xdac top_p top_n vinp vinn vcm vrefp vrefn gate_p gate_n gate_l gate_cm
 + rp_nl8 rp_nl7 rp_nl6 rp_nl5 rp_nl4 rp_nl3 rp_nl2 rp_nl1 rp_nl0 rn_nl8 rn_nl7 rn_nl6 rn_nl5 rn_nl4 rn_nl3 rn_nl2 rn_nl1 rn_nl0
 + rp_dum rn_dum vdd 0 dac_array
 * the comparator loads the top plates and stays reset
-xcomp top_n top_p ckb dec ibias_cmp vdd_aux 0 comparator
+xcomp top_n top_p ckb dec vdd_aux 0 comparator
 * the delay line's input mirror loads ibias_dl
 xdl_mirror ibias_dl ibias_dl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -1,4 +1,4 @@
-.subckt bias vrefp vrefn vcm ibias_cmp ibias_dl vdd vss
+.subckt bias vrefp vrefn vcm ibias_dl vdd vss
 
 * vcm divider from the supply, 45 uA at tt
 * Range scaling needs only one vcm shared by the L halves and the top plates, so it may follow vdd/2.
@@ -31,6 +31,5 @@ xr_ref2 ref_mid vss vss sky130_fd_pr__res_high_po w=0.69 l=50
 * pmos mirror sources the outputs, l=2 for output resistance
 * w=16 keeps sum_p above 0.4 V at ss_cold, where the follower of the reference branch needs its vds
 xm_sum sum_p sum_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm_out_cmp ibias_cmp sum_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_out_dl ibias_dl sum_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends bias

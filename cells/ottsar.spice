@@ -1,7 +1,7 @@
 .subckt ottsar vinp vinn vrefp vrefn clk ckb dec up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + ring_en track_req code3 code2 code1 code0 vdd vss
 
-xbias vrefp vrefn vcm ibias_cmp ibias_dl vdd vss bias
+xbias vrefp vrefn vcm ibias_dl vdd vss bias
 
 * input and vcm bootstraps
 xboot_p vinp gate_p track vdd vss bootstrap
@@ -28,7 +28,7 @@ xdac top_p top_n vinp vinn vcm vrefp vrefn gate_p gate_n gate_l gate_cm
 + vdd vss dac_array
 
 * inp on top_n, because the top plates move against the input
-xcomp top_n top_p ckb dec ibias_cmp vdd vss comparator
+xcomp top_n top_p ckb dec vdd vss comparator
 
 xdelay ring_en drive code3 code2 code1 code0 ckb ibias_dl vdd vss delay_line
 
