@@ -10,18 +10,18 @@ xm_clk_p clk clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xc_res vddr vssr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm_charge_p vddr clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_charge_n vssr clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_enable_p src_p amp_en_b vddr vddr sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm_enable_p src_p amp_en_b vddr vddr sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_enable_n src_n amp_en vssr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * floating inverter pair
-* Both devices are LVT with equal gate area, and the pmos has about three times the W/L, so
-* that the two sides turn on alike from the floating reservoir. The gate capacitance of each
-* side loads a floating supply node, and any imbalance moves the output common mode.
-* Areas of about 40 um2 a device hold the offset at about 1.4 mV rms at the comparator.
-* The pmos well sits on vdd, as the nmos body sits on vss, to keep the two sides symmetric.
-xm_fia_pp out_n inp src_p vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.57 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+* Both devices are lvt, of equal gate area and W/L. The gate capacitance of each side loads a
+* floating supply node, so that any imbalance between the sides moves the output common
+* mode, and the lvt pmos gains on the nmos from ss to ff. A pmos of three times the W/L drove
+* the outputs into its triode region at ff_hot. Areas of 40 um2 hold the offset near 1.4 mV
+* rms at the comparator. The pmos well sits on vdd, as the nmos body sits on vss.
+xm_fia_pp out_n inp src_p vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xm_fia_pn out_n inp src_n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_fia_np out_p inn src_p vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.57 nf=4 ad=10.15 as=10.15 pd=71.16 ps=71.16
+xm_fia_np out_p inn src_p vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xm_fia_nn out_p inn src_n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * output reset and common mode
@@ -31,19 +31,20 @@ xm_fia_nn out_p inn src_n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 a
 * the two outputs left 0.25 mV of offset.
 xm_cm_high_p cm_high_p clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_cm_low_p cm_low_p clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_share_hp out_p clk_b cm_high_p vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm_share_lp out_p clk_b cm_low_p vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xc_cm_high_p cm_high_p vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc_cm_low_p cm_low_p vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xm_share_hp out_p clk cm_high_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_share_lp out_p clk cm_low_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_cm_high_p cm_high_p vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+xc_cm_low_p cm_low_p vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xm_cm_high_n cm_high_n clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_cm_low_n cm_low_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_share_hn out_n clk_b cm_high_n vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm_share_ln out_n clk_b cm_low_n vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xc_cm_high_n cm_high_n vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc_cm_low_n cm_low_n vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-* lvt and 1.5 um, since a regular device barely conducts at mid-supply at ss_cold and
-* left a 0.26 mV memory of the previous decision
-xm_equalize out_p clk_b out_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm_share_hn out_n clk cm_high_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_share_ln out_n clk cm_low_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_cm_high_n cm_high_n vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+xc_cm_low_n cm_low_n vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+* The share and equalizing switches are lvt, pmos where they can be, since regular devices
+* barely conduct at mid-supply at ss_cold and left a memory of the previous decision.
+xm_equalize_n out_p clk_b out_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm_equalize_p out_p clk out_n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * latch delay, about 1 ns at tt
 xr_delay1 clk_b delay_r1 vss sky130_fd_pr__res_high_po w=0.35 l=42
