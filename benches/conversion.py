@@ -291,7 +291,7 @@ def model_codes(header, netlist, work, celsius, schedule, first_level):
     levels = slice(first_level - 1, first_level - 1 + LEVELS)
     if codes[levels].size != LEVELS or not np.all(valid[levels]):
         raise model_run.ModelError("the model has no valid code for every level")
-    return codes[levels], delay_code, cpu
+    return codes[levels], delay_code, cpu, values
 
 
 def model_error_lsb(model, transistor):
@@ -361,7 +361,7 @@ def main():
 
     celsius = float(os.environ.get("SIGNOFF_TEMP", "27"))
     try:
-        model, model_code, cpu = model_codes(args.header, args.netlist, work / "model", celsius,
+        model, model_code, cpu, values = model_codes(args.header, args.netlist, work / "model", celsius,
                                              schedule, first_level)
         agreement = model_error_lsb(model, codes)
     except (block_runs.BlockRunError, model_parameters.ParameterError, model_run.ModelError,
@@ -374,11 +374,7 @@ def main():
     print(f"model_error_lsb = {agreement}")
 
     # the comparator block run above gives the decision time at a 0.1 LSB input
-    try:
-        log = (work / "model" / "comparator.log").read_text()
-        decision = block_runs.printed_figures(log, ["decision_ns"])["decision_ns"]
-    except (block_runs.BlockRunError, OSError) as error:
-        sys.exit(f"conversion: comparator decision time: {error}")
+    decision = values["comparator_decision"] * 1e9
     print(f"# decision at 0.1 LSB {decision:.3f} ns (comparator block run), routed setup for dec "
           f"{DEC_SETUP_NS:.3f} ns (flow bench)")
     print(f"decision_margin_ns = {report['ckb_high_min_ns'] - decision - DEC_SETUP_NS:.6g}")

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from scripts import comparator_measure
 from scripts import model_parameters as parameters
 from scripts.spice_raw import RawError, read_raw, signal
 
@@ -285,20 +286,24 @@ def write_comparator_deck(path, header, netlist):
 
 
 def read_comparator(log):
-    """Offset and noise in volts, recovery and decision time in seconds, from the comparator deck's figures."""
-    found = printed_figures(log, ["offset_mv", "noise_mv", "recovery_ns", "decision_ns"])
-    if not found["noise_mv"] >= 0 or not found["recovery_ns"] > 0 or not found["decision_ns"] > 0:
+    """Offset and noise in volts and recovery in seconds from the comparator deck's figures."""
+    found = printed_figures(log, ["offset_mv", "noise_mv", "recovery_ns"])
+    if not found["noise_mv"] >= 0 or not found["recovery_ns"] > 0:
         raise BlockRunError(f"comparator figures out of range: {found}")
     return {"comparator_offset": found["offset_mv"] * 1e-3,
             "comparator_noise": found["noise_mv"] * 1e-3,
-            "comparator_recovery": found["recovery_ns"] * 1e-9,
-            "comparator_decision": found["decision_ns"] * 1e-9}
+            "comparator_recovery": found["recovery_ns"] * 1e-9}
 
 
 def measure_comparator(header, netlist, work):
     deck = work / "comparator.sp"
     write_comparator_deck(deck, header, netlist)
-    return read_comparator(run_ngspice(deck, work, "comparator"))
+    values = read_comparator(run_ngspice(deck, work, "comparator"))
+    try:
+        _, swept = comparator_measure.measure(work)
+    except (OSError, RawError, comparator_measure.MeasureError) as error:
+        raise BlockRunError(f"comparator sweep: {error}") from None
+    return values | {"comparator_decision": swept["decision_ns"] * 1e-9}
 
 
 # delay line

@@ -138,6 +138,23 @@ def write_sweep(path, inputs, energy, times):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def measure(folder):
+    """Figures of the sweep in a run folder of the comparator deck, which also gets comparator_sweep.txt."""
+    folder = Path(folder)
+    vdd, schedule = read_schedule(folder / "comparator_schedule.txt")
+    nominal = np.array([edge for edge, _ in schedule])
+    inputs = np.array([value for _, value in schedule])
+    data = read_raw(folder / "comparator_sweep.raw")
+    time = signal(data, "time")
+    edges = clock_edges(time, signal(data, "v(ckb)"), vdd, nominal)
+    times = decision_times(time, signal(data, "v(dec)"), vdd, edges, inputs)
+    energy = energies(time, signal(data, "i(vsupply_cmp)"), vdd, edges)
+    kick = kickbacks(time, signal(data, "v(inp)") - signal(data, "v(inn)"),
+                     signal(data, "v(xdut.clk_latch)"), vdd, edges)
+    write_sweep(folder / "comparator_sweep.txt", inputs, energy, times)
+    return inputs, figures(inputs, times, energy, kick)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
@@ -145,18 +162,7 @@ def main(argv=None):
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR", "."))
 
     try:
-        vdd, schedule = read_schedule(folder / "comparator_schedule.txt")
-        nominal = np.array([edge for edge, _ in schedule])
-        inputs = np.array([value for _, value in schedule])
-        data = read_raw(folder / "comparator_sweep.raw")
-        time = signal(data, "time")
-        edges = clock_edges(time, signal(data, "v(ckb)"), vdd, nominal)
-        times = decision_times(time, signal(data, "v(dec)"), vdd, edges, inputs)
-        energy = energies(time, signal(data, "i(vsupply_cmp)"), vdd, edges)
-        kick = kickbacks(time, signal(data, "v(inp)") - signal(data, "v(inn)"),
-                         signal(data, "v(xdut.clk_latch)"), vdd, edges)
-        result = figures(inputs, times, energy, kick)
-        write_sweep(folder / "comparator_sweep.txt", inputs, energy, times)
+        inputs, result = measure(folder)
     except (OSError, RawError, MeasureError) as error:
         print(f"comparator: {error}", file=sys.stderr)
         return 1
