@@ -101,6 +101,15 @@ Controller output delay in the co-simulation
    output by 2.3 ns. The clk-launched outputs, 1.1 ns later still in silicon, start each conversion
    later and leave about 35.7 ns of end margin.
 
+Output budget against the clock uncertainty
+   With ckb described by its high and low times, the outputs launched by a falling edge of ckb
+   were first given 2.3 ns, the co-simulation's delay. The flow then closed with -0.036 ns of setup
+   slack at ss 1.6 V 100 C, on track_req from made[0] at 2.24 ns, because the 0.1 ns clock
+   uncertainty comes off the same budget (``signoff sim signoff/ottsar.toml flow --corner tt``).
+   The budget is now 2.4 ns, which holds every ckb-launched output to 2.3 ns after the
+   uncertainty. The same bench then gave 0.028 ns of setup slack, 0.172 ns of hold slack, 2.27 ns
+   from ckb to an output and 1.40 ns of setup for dec.
+
 Conversion bench
 ----------------
 
