@@ -9,15 +9,18 @@ set ::sta_preset_clear_arcs_enabled 1
 set clk_period 200.0
 create_clock -name clk -period $clk_period [get_ports clk]
 
-# ckb is described by its shortest measured high and low times (conversion bench, every corner
-# at its chosen code) and dec by the comparator's slowest decision at a 0.1 LSB input.
-set ckb_high 4.5
-set ckb_low 8.0
-set ::dec_arrival_ns 2.0
+# ckb is described by its shortest high and low times at the chosen code over the three corners
+# (conversion bench, ff_hot and ss_cold), and dec by the comparator's slowest decision at a small
+# input (comparator bench, ss_cold) and its fastest at 100 mV (ff_hot). The warm-up conversion and
+# the search's trials run faster codes, whose decisions are never flagged valid.
+set ckb_high 5.85
+set ckb_low 10.15
+set ::dec_arrival_ns 3.1
+set dec_earliest 1.2
 set ckb_period [expr {$ckb_high + $ckb_low}]
 create_clock -name ckb -period $ckb_period -waveform [list 0.0 $ckb_high] [get_ports ckb]
 
-# the ring first rises half a bit after drive, and the shortest bit is 8.28 ns (code 0, ff_hot)
+# the ring first rises half a bit after drive, and the shortest bit is 8.49 ns (code 0, ff_hot)
 set ckb_first_rise 4.1
 # outputs launched by ckb settle within the 2.3 ns that the co-simulation and the model give them,
 # with the 0.1 ns clock uncertainty on top
@@ -47,7 +50,7 @@ set_output_delay -clock ckb -clock_fall -add_delay -max $ckb_output_delay $mixed
 set_output_delay -clock ckb -clock_fall -add_delay -min 0.0 $mixed_outputs
 
 set_input_delay -clock ckb -max $::dec_arrival_ns [get_ports dec]
-set_input_delay -clock ckb -min 0.2 [get_ports dec]
+set_input_delay -clock ckb -min $dec_earliest [get_ports dec]
 set_input_delay -clock clk -max 20.0 [get_ports rst_n]
 set_input_delay -clock clk -min 0.2 [get_ports rst_n]
 
