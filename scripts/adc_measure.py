@@ -197,23 +197,31 @@ def step_moves(time, ups, downs, start, stop, threshold):
     return np.array(moves)
 
 
-def settling_errors(time, difference, moves, latches, final_read, lsb_volts, lead=0.1e-9):
+def settling_errors(time, difference, moves, latches, lsb_volts, spacing=1e-9, lead=0.1e-9):
     """Distance of each group's step from its settled value at the latch edge that decides on it, in LSB.
 
     Each step starts at moves[k] and is decided at latches[k], the first rising edge of ckb after
-    it. Its settled value is read lead before the next group moves, or at final_read for the
-    last group, after the step has had the rest of its bit and the whole next one.
+    it. The settled value is extrapolated from three samples spacing apart that end lead before
+    the latch edge, as a single exponential (Aitken's delta squared), so that the comparator's
+    kickback after the edge takes no part. A residue that does not decay geometrically over those
+    samples counts both of its changes.
     """
     moves = np.asarray(moves, dtype=float)
     latches = np.asarray(latches, dtype=float)
     if moves.size == 0 or moves.size != latches.size or not lsb_volts > 0:
         raise MeasureError("each step needs a latch edge, and the LSB must be positive")
-    settled_at = np.append(moves[1:] - lead, final_read)
-    if np.any(latches <= moves) or np.any(settled_at <= latches):
-        raise MeasureError("a latch edge does not lie between its step and the next one")
-    at_latch = np.interp(latches - lead, time, difference)
-    settled = np.interp(settled_at, time, difference)
-    return np.abs(at_latch - settled) / lsb_volts
+    if np.any(latches - lead - 2 * spacing <= moves) or np.any(moves[1:] <= latches[:-1]):
+        raise MeasureError("a step leaves less than two sample spacings before its latch edge")
+    errors = []
+    for latch in latches:
+        first, middle, last = np.interp(latch - lead - np.array([2, 1, 0]) * spacing, time, difference)
+        earlier, later = middle - first, last - middle
+        ratio = later / earlier if earlier != 0 else np.inf
+        if 0 <= ratio < 1:
+            errors.append(abs(later) * ratio / (1 - ratio))
+        else:
+            errors.append(abs(earlier) + abs(later))
+    return np.array(errors) / lsb_volts
 
 
 def decision_delays(rises, falls, dec_edges):

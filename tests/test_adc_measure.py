@@ -249,43 +249,65 @@ def test_step_moves_fail_out_of_order_or_missing():
         step_moves(time, ups, downs, 0.0, 85.0, 0.9)
 
 
-def settling_wave(tau, lsb):
-    """Top-plate difference of two steps, each 100 LSB, settling with tau from 0 and 16 ns."""
+def settling_wave(tau, lsb, kick=0.0):
+    """Top-plate difference of two steps of 100 LSB, settling with tau from 0 and 16 ns.
+
+    A kick of the given size comes at each latch edge (5.1 and 21.1 ns) and stays.
+    """
     time = np.linspace(0.0, 40.0, 40001)
     wave = 100 * lsb * (1 - np.exp(-time / tau))
     second = time > 16.0
     wave[second] += 100 * lsb * (1 - np.exp(-(time[second] - 16.0) / tau))
+    wave[time > 5.1] += kick
+    wave[time > 21.1] += kick
     return time, wave
 
 
 def test_settling_error_of_a_known_exponential():
     lsb = 1.3e-3
     time, wave = settling_wave(1.0, lsb)
-    errors = settling_errors(time, wave, [0.0, 16.0], [5.1, 21.1], 31.0, lsb, lead=0.1)
+    errors = settling_errors(time, wave, [0.0, 16.0], [5.1, 21.1], lsb, spacing=1.0, lead=0.1)
     assert errors == pytest.approx([100 * np.exp(-5.0)] * 2, rel=1e-3)
     # a step twice as slow leaves far more
     time, wave = settling_wave(2.0, lsb)
-    errors = settling_errors(time, wave, [0.0, 16.0], [5.1, 21.1], 31.0, lsb, lead=0.1)
-    assert errors[0] == pytest.approx(100 * np.exp(-2.5), rel=1e-2)
+    errors = settling_errors(time, wave, [0.0, 16.0], [5.1, 21.1], lsb, spacing=1.0, lead=0.1)
+    assert errors[0] == pytest.approx(100 * np.exp(-2.5), rel=1e-3)
 
 
 def test_settling_error_takes_each_step_on_its_own():
     lsb = 1.3e-3
     time, wave = settling_wave(1.0, lsb)
-    errors = settling_errors(time, wave, [0.0, 16.0], [3.1, 21.1], 31.0, lsb, lead=0.1)
+    errors = settling_errors(time, wave, [0.0, 16.0], [3.1, 21.1], lsb, spacing=1.0, lead=0.1)
     assert errors[0] == pytest.approx(100 * np.exp(-3.0), rel=1e-3)
     assert errors[0] > 5 * errors[1]
+
+
+def test_kickback_after_the_latch_edge_does_not_count():
+    lsb = 1.3e-3
+    time, wave = settling_wave(1.0, lsb, kick=6 * lsb)
+    errors = settling_errors(time, wave, [0.0, 16.0], [5.1, 21.1], lsb, spacing=1.0, lead=0.1)
+    assert errors == pytest.approx([100 * np.exp(-5.0)] * 2, rel=1e-3)
+
+
+def test_a_residue_still_rising_counts_both_changes():
+    lsb = 1.3e-3
+    time = np.linspace(0.0, 10.0, 10001)
+    ramp = 0.2 * lsb * time
+    errors = settling_errors(time, ramp, [0.0], [5.1], lsb, spacing=1.0, lead=0.1)
+    assert errors == pytest.approx([0.4], rel=1e-3)
 
 
 def test_settling_error_needs_its_edges_in_order():
     lsb = 1.3e-3
     time, wave = settling_wave(1.0, lsb)
     with pytest.raises(MeasureError):
-        settling_errors(time, wave, [0.0, 16.0], [17.0, 21.1], 31.0, lsb)
+        settling_errors(time, wave, [0.0, 16.0], [1.5, 21.1], lsb, spacing=1.0)
     with pytest.raises(MeasureError):
-        settling_errors(time, wave, [0.0, 16.0], [5.1], 31.0, lsb)
+        settling_errors(time, wave, [0.0, 16.0], [5.1], lsb, spacing=1.0)
     with pytest.raises(MeasureError):
-        settling_errors(time, wave, [0.0, 16.0], [5.1, 21.1], 31.0, 0.0)
+        settling_errors(time, wave, [0.0, 16.0], [5.1, 21.1], 0.0, spacing=1.0)
+    with pytest.raises(MeasureError):
+        settling_errors(time, wave, [0.0, 16.0], [17.0, 21.1], lsb, spacing=1.0)
 
 
 def test_decision_delays_only_inside_the_pulse():
