@@ -66,6 +66,7 @@ plots:
 	$(PYTHON) scripts/datasheet_plots.py --spectrum $(RUNS)/dynamic/tt/spectrum.txt \
 	  --transfer $(RUNS)/linearity/tt_sample_1/transfer.txt \
 	  --parameters $(foreach corner,tt ss_cold ff_hot,$(corner)=$(RUNS)/dynamic/$(corner)/ottsar_model.params) \
+	  --comparator $(RUNS)/comparator/tt/comparator_sweep.txt \
 	  --label "$(PLOT_LABEL)"
 
 clean:

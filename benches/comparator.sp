@@ -27,9 +27,10 @@ xdut inp inn ckb dec vdd_cmp 0 comparator
 * controller input and wiring
 cdec dec 0 5f
 
-* The preamplifier outputs keep their common mode from one decision to the next and have
-* no dc path, so every run starts them near where decisions leave them.
-.ic v(xdut.out_p)=0.9 v(xdut.out_n)=0.9
+* The preamplifier outputs and the sources of its inverter pair keep their charge from one
+* decision to the next and have no dc path. Every run starts them near where decisions leave
+* them at tt, since an operating point would otherwise take them from the previous run.
+.ic v(xdut.out_p)=0.8 v(xdut.out_n)=0.8 v(xdut.src_p)=1.27 v(xdut.src_n)=0.49 v(dec)=0
 
 * freezing fixture, open (1 Tohm) except in the noise analyses
 vfreeze_cm freeze_cm 0 dc 0.9

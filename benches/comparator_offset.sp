@@ -23,8 +23,8 @@ vckb ckb 0 pulse(0 {vdd} 2n 0.3n 0.3n 4.7n 14n)
 xdut inp inn ckb dec vdd_cmp 0 comparator
 cdec dec 0 5f
 
-* the preamplifier outputs have no dc path, see benches/comparator.sp
-.ic v(xdut.out_p)=0.9 v(xdut.out_n)=0.9
+* floating nodes, as in benches/comparator.sp
+.ic v(xdut.out_p)=0.8 v(xdut.out_n)=0.8 v(xdut.src_p)=1.27 v(xdut.src_n)=0.49 v(dec)=0
 
 .control
 set num_threads=1

@@ -4,11 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -18,6 +14,15 @@ from scripts import model_parameters  # noqa: E402
 CODES = 16
 SIZE = (6.4, 3.6)
 DPI = 100
+
+
+def pyplot():
+    # imported here, so that the data functions and their tests run without matplotlib
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
 
 
 def read_columns(path, count):
@@ -36,6 +41,7 @@ def read_columns(path, count):
 
 def spectrum_plot(path, out, label):
     data = read_columns(path, 3)
+    plt = pyplot()
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     axes.plot(data[:, 1] / 1e6, data[:, 2], linewidth=0.6, color="#1f4e9c")
     axes.set_xlabel("frequency (MHz)")
@@ -50,6 +56,7 @@ def spectrum_plot(path, out, label):
 
 def transfer_plot(path, out, label):
     data = read_columns(path, 3)
+    plt = pyplot()
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.4), dpi=DPI, sharex=True)
     top.plot(data[:, 0], data[:, 1], linewidth=0.5, color="#1f4e9c")
     top.set_ylabel("DNL (LSB)")
@@ -65,6 +72,7 @@ def transfer_plot(path, out, label):
 
 
 def bit_period_plot(corner_files, out, label):
+    plt = pyplot()
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner, path in corner_files:
         values = model_parameters.read(path)
@@ -75,6 +83,46 @@ def bit_period_plot(corner_files, out, label):
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     axes.set_title(label, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def comparator_series(data):
+    """Rows of the comparator sweep split by the sign of the input, each sorted by amplitude.
+
+    Returns {sign: (amplitude in mV, energy in fJ, decision time in ns)} for sign +1 and -1.
+    """
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 3:
+        raise SystemExit("comparator sweep: three columns expected")
+    if not np.all(np.isfinite(data)) or np.any(data[:, 1:] <= 0) or np.any(data[:, 0] == 0):
+        raise SystemExit("comparator sweep: energies and times must be positive, inputs nonzero")
+    series = {}
+    for sign in (1, -1):
+        rows = data[np.sign(data[:, 0]) == sign]
+        if len(rows) < 2:
+            raise SystemExit(f"comparator sweep: fewer than two {'positive' if sign > 0 else 'negative'} inputs")
+        rows = rows[np.argsort(np.abs(rows[:, 0]))]
+        series[sign] = (np.abs(rows[:, 0]), rows[:, 1], rows[:, 2])
+    return series
+
+
+def comparator_plot(path, out, label):
+    series = comparator_series(read_columns(path, 3))
+    plt = pyplot()
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.4), dpi=DPI, sharex=True)
+    for sign, color, name in ((1, "#1f4e9c", "inp > inn"), (-1, "#9c1f3a", "inp < inn")):
+        amplitude, energy, time = series[sign]
+        top.plot(amplitude, energy, marker="o", markersize=3, linewidth=1, color=color, label=name)
+        bottom.plot(amplitude, time, marker="o", markersize=3, linewidth=1, color=color, label=name)
+    top.set_ylabel("energy (fJ)")
+    bottom.set_ylabel("decision (ns)")
+    bottom.set_xlabel("input difference at the comparator (mV)")
+    bottom.set_xscale("log")
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3, which="both")
+    top.legend(fontsize=8)
+    top.set_title(label, fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
 
@@ -92,6 +140,7 @@ def main(argv=None):
     parser.add_argument("--transfer", required=True, help="transfer.txt of a linearity run")
     parser.add_argument("--parameters", required=True, nargs="+", type=corner_file,
                         help="CORNER=ottsar_model.params of dynamic runs")
+    parser.add_argument("--comparator", required=True, help="comparator_sweep.txt of a comparator run")
     parser.add_argument("--label", default="", help="the run that made the data")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     args = parser.parse_args(argv)
@@ -100,6 +149,8 @@ def main(argv=None):
     spectrum_plot(args.spectrum, out / "spectrum.png", f"model output spectrum, {args.label}")
     transfer_plot(args.transfer, out / "dnl_inl.png", f"model DNL and INL, extracted weights, {args.label}")
     bit_period_plot(args.parameters, out / "bit_period.png", f"delay line bit period, {args.label}")
+    comparator_plot(args.comparator, out / "comparator.png",
+                    f"comparator energy and decision time against input, {args.label}")
 
 
 if __name__ == "__main__":
