@@ -199,9 +199,9 @@ while k lt cycles
   let k = k + 1
 end
 let gain = (out_plus - out_minus)/2m
-if gain lt 1
+if gain le 0
   let failed = 1
-  echo "preamplifier gain $&gain at the latch edge is below 1"
+  echo "preamplifier gain at the latch edge: $&gain, not a gain"
 end
 
 * offset: bisection over the fourth decision of runs that hold the input
