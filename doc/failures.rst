@@ -193,6 +193,25 @@ Wrong decisions from the time-step control
    0.46 LSB (tt, plain ngspice runs of the generated deck). The deck keeps trtol at 1 and only
    selects the KLU solver.
 
+Settling of every group
+   The conversion bench times each group's step at the latch edge that decides on it. With ckb
+   high for half the bit, the first version of the figure, which took the settled value just
+   before the next group moves, read 0.065 LSB for bit 8 but 0.53 LSB for groups 4 and 3 at tt
+   (conversion bench at tt, commit 98d16d4, the comparator with a static preamplifier): a 16-unit
+   step settled with about 1.1 ns where bit 8 settled with 0.6 ns. With ckb high for a third of
+   the bit and the floating-inverter comparator, the same figure read 1.60, 1.29 and 2.43 LSB at
+   tt, ss_cold and ff_hot, worst for bit 8 (conversion bench at each corner, commit 14d2bed). The
+   waveforms showed the step settled to a few uV before its latch edge, then a kick of about 8 mV
+   on the top-plate difference while ckb is high, of which about 1.9 mV is still there 1.5 ns
+   after ckb falls, so the settled value was read on the comparator's kickback. The figure now
+   extrapolates each step's settled value from three samples 1 ns apart before its latch edge.
+   Read again this way, the same runs give 0.32, 10.4 and 1.27 LSB (bit 8 at tt, group 3 at
+   ss_cold, group 6 at ff_hot). At ss_cold group 3's step reaches its level about 4.5 ns after it
+   starts and then moves back by about 1.6 mV, still moving at the latch edge, so no exponential
+   fits it. Its switches and driver are not mended yet, and the row settling stands in
+   signoff/pending. The kick that stays after ckb falls also deserves a bench of its own, because
+   it moves the next decision's threshold.
+
 Run time
    The bench is meant to take at most 10 minutes a corner on one core. With about 1100 MOSFETs over
    5.2 us it took 27.6 CPU-minutes at tt with default options on a loaded machine. KLU and

@@ -22,8 +22,9 @@ EDGE = 0.2e-9
 SAMPLE_DELAY = 1.0e-9
 
 # tracking left by a calibrated code after supply and temperature drift, from the tenth decision
-# to the next clk edge: the shortest end margin of the conversions was 36.95 ns (ss_cold), and
-# 38.0 ns with the code found at the other end of supply and temperature (sweep/conversions.md)
+# to the next clk edge: with ckb high for about a third of the bit, the shortest end margin of the
+# conversions was 36.56 ns (ss_cold), and 37.6 ns with the code found at the other end of supply
+# and temperature (sweep/conversions.md)
 TRACK_TIME = 36e-9
 
 # the routed controller's output delay, as in the co-simulation: track_req follows the tenth
