@@ -231,8 +231,9 @@ def figures(raw, vdd, vrefp, vrefn, schedule, first_level, plates=(HIGH_PLATE, L
     held_levels = held.reconstruct(levels, np.array(final_state)[kept], gain)
     ends = measure.full_scale_ends(applied[kept], held_levels)
 
+    # a clipped sample's residue lies beyond the array's reach, so its steps are left out too
     settling = np.array([measure.settling_errors(time, difference, move, latch, gain)
-                         for move, latch in zip(moves, latches)])
+                         for move, latch, out in zip(moves, latches, clipped) if not out])
     worst_group = 8 - int(np.argmax(np.max(settling, axis=0)))
     high, low = measure.high_times(ckb_rises, ckb_falls, level_edges[0], level_edges[-1])
     if high.size == 0 or low.size == 0:
