@@ -7,6 +7,10 @@ made them. All runs so far are schematic runs with nominal devices unless a line
 Comparator
 ----------
 
+The first three notes concern the static preamplifier that the floating-inverter preamplifier
+replaced. The scratch runs named below are plain ngspice runs of the comparator with the kit's
+combined models at the stated corner.
+
 SR latch loading the StrongARM outputs
    With the NAND SR latch wired straight to the StrongARM outputs, the load on each output depended on
    the bit the latch held, because a NAND input loads more while its output is low. The decision was
@@ -30,6 +34,72 @@ Recovery at 85 C with high passives
    tt, and noise grew to 0.32, 0.26 and 0.42 mV at tt, ss_cold and ff_hot (``signoff sim`` of the
    comparator bench at each corner, and of sweep/crossings.toml at the two crossings). The row
    comparator_recovery_hot keeps the first crossing, as ss_cold at 85 C.
+
+Common mode of the floating preamplifier
+   With its outputs reset to vdd, the preamplifier stalled at 1.83 V with almost no gain, since its
+   pmos devices had no drain voltage and the floating supply could not rise above vdd. With the
+   outputs reset to vss and shared with a capacitor charged to vdd, the channel charge of the nmos
+   devices, which the low outputs had turned on, held the common mode near 0.3 V. With a regular nmos
+   and an lvt pmos of three times its W/L, the common mode rose from 0.8 to 1.4 V within 1 ns and the
+   gain at the latch edge fell to 2 to 4 (scratch runs at tt). The reservoir settles where the
+   charge of the inverters' source nodes puts it, and an imbalance between the two sides then flows
+   into the small output nodes. Both devices are now lvt of equal area. With the pmos still at three
+   times the W/L, ``signoff sim`` of the comparator bench at ff_hot gave a gain of 1.07 and 0.74 mV
+   of noise, since the lvt pmos gains on the nmos from ss to ff. At equal W/L the gain is 5.0 and the
+   noise 0.28 mV at ff_hot. The outputs are now shorted while ckb is low and share charge with one
+   capacitor from vdd and one from vss a side, which holds their common mode near mid-supply at the
+   start of integration without a dc path.
+
+Offset of the common-mode capacitors
+   A single pair of common-mode capacitors, the one from vdd on out_p and the one from vss on out_n,
+   gave a nominal offset of -0.25 mV, and +0.25 mV with the pair swapped (scratch offset searches at
+   tt). Each output now has its own pair, and the nominal offset is below 1 uV.
+
+Memory of the previous decision
+   At ss_cold the offset measured after a +10 mV decision and after a -10 mV decision differed by
+   0.52 mV, because the regular equalizing switch barely conducts at mid-supply there. Lvt switches
+   brought that to 0.17 mV and then, 1.5 um wide, to none (scratch runs at ss_cold). The recovery
+   search of ``signoff sim`` of the comparator bench at ss_cold then failed outright, since 5.6 mV of
+   the preamplifier's output difference was left 8 ns after the 0.375 V step. The nmos switches that
+   share the common-mode capacitors conducted too weakly at mid-supply, and the two sides settled at
+   different rates. Lvt pmos share switches leave 0.01 mV, and recovery is 0.56 ns at ss_cold.
+
+Offset over mismatch
+   With the preamplifier stopped when the latch fired, six random mismatch draws gave 2.0 mV rms at
+   the comparator, against 1.2 mV with the preamplifier running until the latch has decided (scratch
+   runs at tt). A sensitivity run, each device's threshold shifted by 10 mV in turn, showed the
+   latch input pair and its cross-coupled nmos together at about two thirds of the pmos of the
+   inverter pair, since the preamplifier's gain at the latch edge is only about 7. The preamplifier now runs until
+   the decision, the latch input pair is 4/0.5 and its cross-coupled nmos 0.7/0.5, and the 20
+   samples of comparator_offset give 1.45 mV rms at the comparator and at most 6.56 mV at the
+   converter input.
+
+Energy per decision
+   The first complete cell took 700 to 850 fJ a decision at tt against 360 fJ (scratch runs with one
+   supply for each group of devices). The clock buffers, the delay chain, the preamplifier enable and
+   the latch each took 35 to 100 fJ, and the preamplifier 120 to 300 fJ, since at 1.8 V its
+   inverters start far above threshold. Minimum switches, a reservoir of 53 fF, an RC delay with a
+   long-channel first inverter and smaller latch devices bring it to 345 fJ at a 0.25 LSB input, or
+   19.0 uW at 5 MS/s (``signoff sim`` of the comparator bench at tt).
+
+Input-difference tracking trigger
+   Two sink devices from the latch tail, each gated by one preamplifier output with its source on
+   the other, were added so that a large input fires the latch early. At tt the decision at 0.1 LSB
+   went from 2.00 to 3.50 ns, the energy at -100 mV fell only from 328 to 318 fJ and the decision at
+   +100 mV went wrong (scratch runs), since the devices also load the preamplifier outputs. The
+   trigger costs decision time and was not kept.
+
+Offset search started from the previous run
+   In the first 20-sample run of comparator_offset, three samples ended at exactly 0.3235 mV and a
+   scan of the same draws put their thresholds elsewhere. The inverters' source nodes and the
+   preamplifier outputs have no dc path, and each operating point began from where the previous run
+   of the search had left them. Both decks now set those nodes with .ic, and repeated searches agree.
+
+Planted fault
+   A reservoir of a quarter of its area gave 57.35 dB at tt (``signoff sim`` of the dynamic bench on
+   a patched copy) and would only have been caught at ff_hot. At a sixth of its area the recovery
+   search failed and the bench gave no figure. The fault now draws the reservoir 2.2 um on a side,
+   which gives 55.78 dB at tt.
 
 Delay line and bias
 -------------------
