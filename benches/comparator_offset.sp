@@ -70,9 +70,9 @@ if cin lt 10f or cin gt 2p
   echo "input capacitance out of range"
 end
 
-* Array gain, top-plate difference over input difference: half of the 2.72 pF of units a
-* side, since range scaling samples the input on the H half, over the units, the 0.33 pF
-* of top-plate parasitic of the extracted array and the comparator's own input.
+* The array gain, top-plate difference over input difference, is half of the 2.72 pF of units
+* a side, since range scaling samples the input on the H half, over the units, the 0.33 pF of
+* top-plate parasitic of the extracted array and the comparator's own input capacitance.
 let gain = 0.5*2.72p/(2.72p + 0.33p + cin)
 
 * offset: bisection over the fourth decision of runs that hold the input

@@ -26,9 +26,11 @@ xm_fia_nn out_p inn src_n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 a
 
 * output reset and common mode
 * While ckb is low the outputs are shorted and share charge with one capacitor a side from
-* vdd and one from vss, which settles their common mode near vdd/2 in a few decisions
-* without a dc path. Each output carries its own pair, since a single pair split across
-* the two outputs left 0.25 mV of offset.
+* vdd and one from vss, which brings their common mode to about 0.8 V at tt over some ten
+* decisions without a dc path. Each output carries its own pair, since a single pair split
+* across the two outputs left 0.25 mV of offset. The share and equalizing switches are lvt,
+* pmos where they can be, since regular devices barely conduct at mid-supply at ss_cold and
+* left a memory of the previous decision.
 xm_cm_high_p cm_high_p clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_cm_low_p cm_low_p clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_share_hp out_p clk cm_high_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -41,8 +43,6 @@ xm_share_hn out_n clk cm_high_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad
 xm_share_ln out_n clk cm_low_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_cm_high_n cm_high_n vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 xc_cm_low_n cm_low_n vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-* The share and equalizing switches are lvt, pmos where they can be, since regular devices
-* barely conduct at mid-supply at ss_cold and left a memory of the previous decision.
 xm_equalize_n out_p clk_b out_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm_equalize_p out_p clk out_n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -59,9 +59,9 @@ xm_delay_3n clk_latch delay_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 xm_delay_3p clk_latch delay_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * preamplifier enable
-* The preamplifier runs until the latch has decided rather than only until it fires, so that
-* it keeps amplifying while the latch integrates; this divides the latch offset by about 7.
-* Two stacks in opposite order load set_n and reset_n alike.
+* The preamplifier runs until the latch has decided, not only until it fires, so that it keeps
+* amplifying while the latch integrates and the latch's own offset counts for less. Two stacks
+* in opposite order load set_n and reset_n alike.
 xm_enable_a amp_en_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_enable_b amp_en_b set_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_enable_c amp_en_b reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
