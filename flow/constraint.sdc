@@ -15,7 +15,7 @@ create_clock -name clk -period $clk_period [get_ports clk]
 # the search's trials run faster codes, whose decisions are never flagged valid.
 set ckb_high 5.85
 set ckb_low 10.15
-set ::dec_arrival_ns 3.1
+set ::dec_arrival_ns 3.15
 set dec_earliest 1.2
 set ckb_period [expr {$ckb_high + $ckb_low}]
 create_clock -name ckb -period $ckb_period -waveform [list 0.0 $ckb_high] [get_ports ckb]
