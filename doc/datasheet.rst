@@ -12,8 +12,11 @@ then counts double at the input. The converter also sets its own bit-clock delay
 binary search over the 4-bit trim of its delay line, so no thick-oxide part and no trim on a tester
 is needed.
 
-The design has no feedback amplifier and no self-biased block. The comparator's preamplifier is an
-open-loop stage, and every bias current is mirrored from a branch set by the outside reference.
+The design has no feedback amplifier and no self-biased block. The comparator is dynamic and draws
+no static current: a floating-inverter preamplifier, powered from a reservoir capacitor that is
+charged while ckb is low, integrates the input ahead of a StrongARM latch and an SR latch. The
+delay line's starving current is the sum of a branch from vdd and a branch set by vrefp on a
+gate.
 
 Block diagram
 -------------
@@ -24,7 +27,7 @@ Block diagram
                        v                              v
                  +-----------+ gate_p, gate_n  +-------------+ top_n, top_p +------------+ dec
                  | bootstrap |---------------->|  dac_array  |------------->| comparator |----+
-                 | x2 on vin |  gate_l,gate_cm |  H+L, P+N   |              | preamp,    |    |
+                 | x2 on vin |  gate_l,gate_cm |  H+L, P+N   |              | FIA preamp,|    |
                  | x2 on vcm |---------------->|  switches   |              | StrongARM, |    v
                  +-----------+ vrefp, vrefn -->|             |              | SR latch   | +----------+
                        ^        (100R each)    +-------------+              +------------+ | sar_ctrl |
@@ -33,7 +36,7 @@ Block diagram
                   | phases |------------------>| dac_driver |<-------------------+---------|          |
                   +--------+ drive             +------------+              +------------+ |          |
                        ^ track_req <---------------------------------------| delay_line |<-| ring_en, |
-    bias: ibias to comparator and delay line, vcm to dac_array and bootstraps +------------+  | code[3:0]|
+    bias: ibias to the delay line, vcm to dac_array and bootstraps            +------------+  | code[3:0]|
 
 Pins
 ----
@@ -108,10 +111,10 @@ Electrical characteristics
 
 Figures are over the three sign-off corners, tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, passives
 high) and ff_hot (1.9 V, 85 C, passives low), with the reference and the 0.9 V input common mode
-fixed, from the sign-off run of commit ac2ed45 unless a line names make sweep, whose six crossings
-and two supply and temperature ends are in sweep/blocks.md and sweep/conversions.md. The view is
-the transistors with the extracted DAC array (extracted), a block's schematic (schematic), or the
-model with that corner's block parameters (model).
+fixed, from the sign-off run of `.ci/run` on a clean clone of commit 9ae31d8 unless a line names
+make sweep, whose records are in sweep/blocks.md and sweep/conversions.md. The view is the
+transistors with the extracted DAC array (extracted), a block's schematic (schematic), or the model
+with that corner's block parameters (model).
 
 .. list-table::
    :header-rows: 1
@@ -136,53 +139,65 @@ model with that corner's block parameters (model).
      - MS/s
      - one conversion per clk period
    * - full scale at the pins
-     - 3.006
-     - 3.006
-     - 3.006
+     - 3.024
+     - 3.024
+     - 3.024
      - Vpp
-     - extracted, fitted to the held levels
+     - extracted, fitted to the held levels; 3.0 x 512/508 by design
+   * - margin of the full scale beyond +-1.5 V, worse end
+     - 10.17
+     - 10.48
+     -
+     - mV
+     - extracted; the comparator's offset is held to the same 10 mV
    * - DC error after offset and gain fit, 16 levels
      -
-     - 0.52
-     - 0.59
+     - 0.29
+     - 0.64
      - LSB
-     - extracted; max at tt 1.7 V -20 C (make sweep)
+     - extracted
    * - DNL, 20 mismatch seeds
      -
      -
-     - 0.20
+     - 0.198
      - LSB
      - model with extracted weights, tt
    * - INL, 20 mismatch seeds
      -
      -
-     - 0.16
+     - 0.181
      - LSB
      - model with extracted weights, tt
+   * - DNL / INL with each corner's timing, nominal weights
+     -
+     - 0.108 / 0.108
+     - 0.135 / 0.137
+     - LSB
+     - model; max at ff_hot
    * - SNDR, -0.5 dBFS at 2.489 MHz
-     - 57.7
-     - 59.0
-     - 59.7
+     - 59.26
+     - 60.04
+     - 60.36
      - dB
      - model; min at ff_hot, max at ss_cold
    * - SFDR, same tone
-     - 82.2
-     - 82.7
-     - 83.1
+     - 83.49
+     - 84.27
+     - 84.27
      - dB
      - model
    * - ENOB, same tone
-     - 9.29
-     - 9.51
-     - 9.62
+     - 9.55
+     - 9.68
+     - 9.74
      - bit
      - model
    * - SFDR of the held samples, 3.0 Vpp at 31/64 fs
-     - 87.5
-     - 89.5
-     - 92.9
+     - 88.0
+     - 91.2
+     - 92.1
      - dB
-     - extracted; min at ff_hot, max at ff 1.9 V 85 C passives high (make sweep)
+     - extracted
    * - model against transistor codes, 16 levels
      -
      -
@@ -190,39 +205,81 @@ model with that corner's block parameters (model).
      - LSB
      - model and extracted, every corner
    * - comparator noise at its input
-     - 0.25
-     - 0.32
-     - 0.43
+     - 0.194
+     - 0.221
+     - 0.277
      - mV rms
-     - schematic, .noise estimate; extremes at crossings (make sweep)
+     - schematic, .noise estimate; min at ss_cold, max at ff_hot
+   * - comparator offset at the converter input, 20 mismatch seeds
+     -
+     - 3.5 (sigma)
+     - 6.56
+     - mV
+     - schematic, tt; 1.45 mV sigma at the comparator
+   * - comparator decision time at a 0.1 LSB input
+     - 1.58
+     - 2.06
+     - 3.11
+     - ns
+     - schematic; from ckb rising to dec
+   * - comparator energy per decision, 0.25 LSB / 100 mV
+     - 291 / 287
+     - 345 / 333
+     - 456 / 401
+     - fJ
+     - schematic; min at ss_cold, max at ff_hot
+   * - comparator kickback on the top plates at the latch edge
+     - 0.23
+     - 0.35
+     - 0.61
+     - LSB
+     - schematic
    * - comparator recovery from a 0.375 V step
-     - 1.54
-     - 2.07
-     - 2.81
+     - 0.53
+     - 0.53
+     - 0.62
      - ns
-     - schematic; extremes at crossings (make sweep)
-   * - bit period at the chosen code
-     - 15.6
-     - 16.0
-     - 16.2
+     - schematic; max at ss_cold and 85 C
+   * - bit period at the chosen code, shortest high plus low
+     - 16.17
+     - 16.19
+     - 16.25
      - ns
-     - co-simulated search, corners and crossings
+     - extracted; min at ss_cold, max at ff_hot
+   * - ckb high / low at the chosen code, shortest
+     - 5.79 / 10.09
+     - 5.88 / 10.31
+     -
+     - ns
+     - extracted
+   * - ckb high time less decision and setup for dec
+     - 1.47
+     - 2.33
+     -
+     - ns
+     - extracted, with the comparator's block run and the 1.5 ns setup budget
+   * - worst group's step from its settled value at its latch edge
+     -
+     - 0.32
+     - 10.4
+     - LSB
+     - extracted; above the 0.25 LSB row, listed as open
    * - conversions from reset to cal_done
      -
      - 9
      - 9
      -
-     - extracted, every corner and crossing
+     - extracted, every corner
    * - last decision to next sample
-     - 36.1
-     - 37.1
+     - 36.6
+     - 37.3
      -
      - ns
-     - extracted; min at ff_hot
+     - extracted; 37.6 ns with the code of the other end of supply and temperature (make sweep)
    * - power from supply and reference
-     - 0.333
-     - 0.423
-     - 0.552
+     - 0.234
+     - 0.294
+     - 0.391
      - mW
      - extracted; ss_cold, tt, ff_hot
    * - DC current from the reference
@@ -233,16 +290,16 @@ model with that corner's block parameters (model).
      - by design: vcm comes from vdd and the bias reads vrefp on a gate
    * - largest bootstrap device voltage
      -
-     - 1.891
+     - 1.860
      - 1.943
      - V
-     - extracted, locked corners; 1.952 to 1.960 V at three 1.9 V crossings (make sweep)
+     - extracted, locked corners; 1.952 to 1.960 V at three 1.9 V crossings (make sweep, with the previous comparator)
 
 Power
 -----
 
-The converter takes 0.423 mW at tt while converting (conversion bench, extracted). The block
-benches of the same run give its parts.
+The converter takes 0.294 mW at tt while converting (conversion bench, extracted), against
+0.423 mW with the static preamplifier. The block benches of the same run give its parts.
 
 .. list-table::
    :header-rows: 1
@@ -252,24 +309,22 @@ benches of the same run give its parts.
      - uW
      - run
    * - bias, with the vcm divider on vdd
-     - 153
+     - 134
      - delay_line bench, schematic
-   * - comparator, clocked
-     - 124
-     - comparator bench, schematic
+   * - comparator, 11 decisions a conversion at 5 MS/s
+     - 19.0
+     - comparator bench, schematic, 345 fJ a decision at a 0.25 LSB input
    * - delay line, running
      - 89
      - delay_line bench, schematic
-   * - reference, DAC switching at 5 MS/s
-     - 18
-     - sampling bench, extracted
-   * - DAC driver, phases and bootstraps
-     - 39
+   * - reference, DAC switching, driver, phases and bootstraps
+     - 52
      - the rest of the total
 
-The delay line's figure is for a ring that runs all the time, while in a conversion it runs for about
-80 % of each period, so the last line, taken by difference, is low by about 18 uW. The controller is
-not in these figures, and the flow bench does not report its power.
+The delay line's figure is for a ring that runs all the time, while in a conversion it runs for
+about 80 % of each period, so the last line, taken by difference, is low by about 18 uW. The
+controller is not in these figures, and the flow bench does not report its power. The comparator
+takes 16.0 uW at ss_cold and 25.1 uW at ff_hot.
 
 Input range and overrange
 -------------------------
@@ -277,8 +332,11 @@ Input range and overrange
 The full scale is 3.0 x 512/508 = 3.024 Vpp, because the H dummy unit and the H groups of one and two
 units sample VCM rather than the input. A 3.0 Vpp input therefore covers every code with the
 reference at its nominal value and leaves about 12 mV at each end for the comparator's offset,
-referred to the input. Inputs beyond the full scale convert to code 0 or 1023 without wrapping,
-and valid stays high (logic bench, case model_overrange). Each input pin must stay between 0.15 V
+referred to the input. Over 20 mismatch seeds at tt the comparator's offset is at most 6.56 mV at
+the input (1.45 mV sigma at the comparator, with an array gain of 0.417), and the full scale
+clears 1.5 V by at least 10.17 mV at each end in the conversion bench. A project row holds each to
+10 mV. Inputs beyond the full scale convert to code 0 or 1023 without wrapping, and valid stays
+high (logic bench, case model_overrange; conversion bench, levels of +-1.6 V). Each input pin must stay between 0.15 V
 and 1.65 V, where the bootstrapped switches keep every device voltage within 1.95 V.
 
 Using the model
@@ -345,9 +403,19 @@ from .noise, since ngspice has no periodic noise analysis and its devices are si
 Limits of the evidence
 ----------------------
 
-* Noise. The comparator's noise is an estimate from .noise of the preamplifier over its bandwidth
-  and of the latch over its integration window, referred through the preamplifier's gain. The
-  model's SNDR rests on it and on kT/C computed from the extracted capacitance.
+* Noise. The comparator's noise is an estimate from .noise at the operating point half-way
+  through integration, frozen with sources, referred to the input over the integration window,
+  plus the latch referred through the preamplifier's gain. The model's SNDR rests on it and on
+  kT/C computed from the extracted capacitance.
+* Offset. The comparator's offset comes from 20 mismatch seeds of its block deck at tt. Every other
+  bench runs without mismatch, so the conversion figures carry no comparator offset.
+* Settling. The worst group's step is further than 0.25 LSB from its settled value at its latch
+  edge at every corner (listed as open in signoff/pending). The comparator also kicks the top
+  plates while ckb is high, and about 1.9 mV of an 8 mV kick stays after ckb falls at tt. Both are in
+  the DC error and the model agreement above, but no bench isolates the kick yet.
+* Start-up. The preamplifier's output common mode has no DC path and takes some ten decisions to
+  reach about 0.8 V after power-up. The warm-up conversion and the search cover them, and the
+  comparator benches start from that state.
 * Capacitor mismatch. DNL and INL come from the extracted weights drawn with the cap_mim_m3_1
   mismatch of the PDK's combined models, 0.47 %·um over the root of the unit area. The older
   ngspice model files of the PDK give 2.8 %·um, under which the 1.0 um unit would be too small (see
@@ -356,12 +424,16 @@ Limits of the evidence
   driver, comparator, delay line and bias are schematics with estimated junction areas, and the
   wire loads between blocks are estimates. The bootstrap's well junctions use copies of the PDK's
   diode models without their series resistance, with estimated areas.
-* Controller. Its output delay in the co-simulation and the model is the slowest from ckb in the
-  routed flow at ss 1.6 V 100 C. Its clk-launched outputs take up to 3.4 ns there, which only
-  delays the start of a conversion. The flow's LVS does not run as installed, so the routed
+* Controller. Its constraints describe ckb by its shortest high and low times at the chosen code
+  (5.85 and 10.15 ns) and dec by the comparator's decision times (3.15 ns latest, 1.2 ns
+  earliest). Its outputs take at most 2.3 ns from ckb, which the co-simulation and the model use,
+  and dec must arrive 1.40 ns before ckb falls, inside the 1.5 ns that the co-simulation's dec
+  bridge and the model add to every decision. Its clk-launched outputs take up to 3.7 ns at
+  ss 1.6 V 100 C, which only delays the start of a conversion. The flow's LVS does not run as installed, so the routed
   controller has no LVS.
 * Crossings. At three 1.9 V crossings of process, temperature and passives the bootstraps reach
-  1.952 to 1.960 V, above the 1.95 V that the design holds its devices to (sweep/blocks.md).
+  1.952 to 1.960 V, above the 1.95 V that the design holds its devices to (sweep/blocks.md). The
+  block benches of make sweep ran with the previous comparator and array.
 
 Plots
 -----
@@ -369,12 +441,17 @@ Plots
 .. figure:: spectrum.png
 
    Output spectrum of the model at tt, 4096 points, -0.5 dBFS at 2.489 MHz (dynamic bench, sign-off
-   run of commit ac2ed45). The noise floor rests on the comparator's .noise estimate.
+   run of commit 9ae31d8). The noise floor rests on the comparator's .noise estimate.
 
 .. figure:: dnl_inl.png
 
    DNL and INL of the model with the extracted weights of mismatch seed 1 at tt (linearity bench,
    same run).
+
+.. figure:: comparator.png
+
+   Energy per decision and decision time of the comparator against its input difference at tt
+   (comparator bench, schematic, same run).
 
 .. figure:: bit_period.png
 

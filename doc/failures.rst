@@ -101,6 +101,18 @@ Planted fault
    search failed and the bench gave no figure. The fault now draws the reservoir 2.2 um on a side,
    which gives 55.78 dB at tt.
 
+Planted fault at ss_cold
+   The reservoir drawn at a fifth of its area takes the model's SNDR to 55.84 dB at tt and
+   51.85 dB at ff_hot (sign-off run of commit 9ae31d8, fault run of the dynamic bench), but at
+   ss_cold the starved preamplifier decides a 0.25 LSB input the wrong way, the comparator bench
+   then finds no latch window for its noise estimate, and the dynamic bench stops there, so
+   signoff does not count the fault as caught. A reservoir of a third of the area stops the same
+   way at ss_cold, half of it gives 59.69 dB at ss_cold and 57.73 dB at ff_hot, and 0.64 of it
+   gives 58.43 dB at ff_hot (dynamic bench on patched copies), none of which is caught. Three
+   RC delay resistors of 10 um instead of 42 um stop the comparator bench at ff_hot. The fault
+   is listed in signoff/pending until a slip is found that moves sndr below 56 dB without
+   breaking the comparator bench at any corner.
+
 Delay line and bias
 -------------------
 
