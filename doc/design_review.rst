@@ -162,7 +162,8 @@ run or test that covers it now. A case whose covering run is not built yet says 
      - ckb is high for about a third of the bit, from the NOR of two ring taps five stages apart, so
        the DAC settles for the rest.
      - conversion.settle_error_lsb against the project row settling (0.25 LSB, every group, every
-       corner); dynamic.dnl_lsb and inl_lsb against model_dnl and model_inl at every corner
+       corner), met for bit 8 at ss_cold but open for the worst group, listed in signoff/pending;
+       dynamic.dnl_lsb and inl_lsb against model_dnl and model_inl at every corner
    * - R4-2
      - The model's bit clock was a 50 % square wave and its drive rose 1.0 ns after clk, against
        8.47 / 7.50 ns and 1.8 to 2.8 ns in the transistors.
@@ -196,7 +197,8 @@ run or test that covers it now. A case whose covering run is not built yet says 
      - The pulse of R4-1 gives every group about 7.8 ns after the controller's 2.3 ns at ss_cold.
        The step block run times every group, and the model settles each group's step with that
        group's own time constant.
-     - conversion.settle_error_lsb for the worst group at every corner; dynamic.dnl_lsb
+     - conversion.settle_error_lsb for the worst group at every corner (open, 10.4 LSB for group 3
+       at ss_cold); dynamic.dnl_lsb
    * - R5-1
      - A 3 ns ckb pulse left no time for the controller's setup of dec, the constraints described
        ckb as a 7 ns square wave, and neither the co-simulation nor the model could show a late
@@ -214,7 +216,7 @@ run or test that covers it now. A case whose covering run is not built yet says 
      - serious
      - The full scale is sized from the offset: the H dummy and groups 0 and 1 sample vcm, which
        gives 3.0 x 512/508 = 3.024 Vpp, and a row holds the offset over 20 seeds to the same figure
-       as the full-scale margin.
+       as the full-scale margin (10 mV; worst seed 6.56 mV, worse end 10.17 mV).
      - comparator_offset (samples = 20) and fs_margin
    * - R5-4
      - With the shorter pulse the twelfth falling edge of a trial comes earlier, so the search can

@@ -92,8 +92,13 @@ half then carries 1.45 pF of bottom-plate wiring. The H dummy and the H groups o
 sample vcm, so the input sees 508 units against the 512 that the DAC steps span, and the full scale
 is 3.0 x 512/508 = 3.024 Vpp by design, about 12 mV beyond 1.5 V at each end. The comparator's
 offset over 20 mismatch seeds, referred to the input, and the full scale's margin at each end are
-held to the same 10 mV by two rows. The planted faults in tests/faults/ were caught in that run:
-{FAULTS}.
+held to the same 10 mV by two rows. Of the planted faults in tests/faults/, that run caught the
+layout faults by LVS and dnl, the delay-line trim fault by delay_monotonic and the controller fault
+by logic_bench. The comparator fault, a reservoir drawn at a fifth of its area, took the model's
+SNDR to 55.84 dB at tt and 51.85 dB at ff_hot, but at ss_cold the starved comparator decides a
+0.25 LSB input the wrong way, its bench cannot time its noise windows and sndr has no value there,
+so it did not count as caught. It stands in signoff/pending until a milder slip is chosen
+(doc/failures.rst, planted fault at ss_cold).
 
 One row is open. The settling row holds every group's step to 0.25 LSB of its settled value at the
 latch edge that decides on it, the settled value extrapolated from the three samples 1 ns apart
@@ -118,7 +123,15 @@ sixteen integer codes fix the gain only to about 0.15 % (fs_range_codes_vpp prin
 figure). Two levels at +-1.6 V, beyond the full scale, convert to 1023 and 0 and stay out of the
 fits.
 
-{CI}
+`.ci/run` on a clean clone of commit 9ae31d8 with an empty HOME took 55 minutes of wall time on 8
+cores that other design runs shared, so its CPU-minutes were not measured. The conversion bench
+took 44 to 48 minutes a corner there, of which about 3.3 CPU-minutes are its block runs, so a 2-core
+machine would take well over an hour. That run exited non-zero, because the comparator fault was
+not counted as caught. The fault now stands in signoff/pending, and a faults-only run on the
+commit that lists it is the only check made since. The flow figures of the table come from that
+run, whose constraints gave dec 3.1 ns. The constraints now give it 3.15 ns, to cover the 3.11 ns
+decision at ss_cold of the same run, and `signoff sim signoff/ottsar.toml flow` on them gives
+0.063 ns of setup slack, 0.118 ns of hold slack and 1.40 ns of setup for dec.
 
 `make sweep` ran its block benches outside CI on the array drawn before the vcm groups, with the
 comparator's static preamplifier. At the six crossings of sweep/blocks.md (commit c784fec) every
