@@ -127,8 +127,9 @@ fits.
 cores that other design runs shared, so its CPU-minutes were not measured. The conversion bench
 took 44 to 48 minutes a corner there, of which about 3.3 CPU-minutes are its block runs, so a 2-core
 machine would take well over an hour. That run exited non-zero, because the comparator fault was
-not counted as caught. The fault now stands in signoff/pending, and a faults-only run on the
-commit that lists it is the only check made since. The flow figures of the table come from that
+not counted as caught. The fault now stands in signoff/pending. No whole run has been made since,
+and a faults-only run on the commit that lists it was stopped before it finished, because it also
+reruns the conversion bench. The flow figures of the table come from that
 run, whose constraints gave dec 3.1 ns. The constraints now give it 3.15 ns, to cover the 3.11 ns
 decision at ss_cold of the same run, and `signoff sim signoff/ottsar.toml flow` on them gives
 0.063 ns of setup slack, 0.118 ns of hold slack and 1.40 ns of setup for dec.
