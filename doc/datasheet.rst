@@ -149,7 +149,7 @@ with that corner's block parameters (model).
      - 10.48
      -
      - mV
-     - extracted; the comparator's offset is held to the same 10 mV
+     - extracted; the comparator's offset is held to the same 10 mV at tt
    * - DC error after offset and gain fit, 16 levels
      -
      - 0.29
@@ -215,7 +215,7 @@ with that corner's block parameters (model).
      - 3.5 (sigma)
      - 6.56
      - mV
-     - schematic, tt; 1.45 mV sigma at the comparator
+     - schematic, tt only; larger at ff_hot, where the worst samples use up the full scale's margin
    * - comparator decision time at a 0.1 LSB input
      - 1.58
      - 2.06
@@ -293,7 +293,8 @@ with that corner's block parameters (model).
      - 1.860
      - 1.943
      - V
-     - extracted, locked corners; 1.952 to 1.960 V at three 1.9 V crossings (make sweep, with the previous comparator)
+     - extracted, locked corners; above 1.95 V at 1.9 V crossings of each process with temperature,
+       1.952 to 1.960 V at the three of make sweep (with the previous comparator)
 
 Power
 -----
@@ -330,14 +331,18 @@ Input range and overrange
 -------------------------
 
 The full scale is 3.0 x 512/508 = 3.024 Vpp, because the H dummy unit and the H groups of one and two
-units sample VCM rather than the input. A 3.0 Vpp input therefore covers every code with the
-reference at its nominal value and leaves about 12 mV at each end for the comparator's offset,
-referred to the input. Over 20 mismatch seeds at tt the comparator's offset is at most 6.56 mV at
-the input (1.45 mV sigma at the comparator, with an array gain of 0.417), and the full scale
-clears 1.5 V by at least 10.17 mV at each end in the conversion bench. A project row holds each to
-10 mV. Inputs beyond the full scale convert to code 0 or 1023 without wrapping, and valid stays
-high (logic bench, case model_overrange; conversion bench, levels of +-1.6 V). Each input pin must stay between 0.15 V
-and 1.65 V, where the bootstrapped switches keep every device voltage within 1.95 V.
+units sample VCM rather than the input. With the comparator's nominal offset, a 3.0 Vpp input covers
+every code with the reference at its nominal value and leaves about 12 mV at each end for the
+comparator's offset, referred to the input. Over 20 mismatch seeds at tt the comparator's offset is
+at most 6.56 mV at the input (1.45 mV sigma at the comparator, with an array gain of 0.417), and
+the full scale clears 1.5 V by at least 10.17 mV at each end in the conversion bench. A project
+row holds each to 10 mV. The offset row runs at tt only. At ff_hot the offset is larger, and on
+its worst mismatch samples it uses up the margin, so a 3.0 Vpp input can reach code 0 or 1023
+before its end there. Inputs beyond the full scale convert to code 0 or 1023 without wrapping, and
+valid stays high (logic bench, case model_overrange; conversion bench, levels of +-1.6 V). Each
+input pin must stay between 0.15 V and 1.65 V, where the bootstrapped switches keep every device
+voltage within 1.95 V at the sign-off corners. At a 1.9 V supply several crossings of process and
+temperature exceed it (see the limits of the evidence).
 
 Using the model
 ---------------
@@ -407,8 +412,9 @@ Limits of the evidence
   through integration, frozen with sources, referred to the input over the integration window,
   plus the latch referred through the preamplifier's gain. The model's SNDR rests on it and on
   kT/C computed from the extracted capacitance.
-* Offset. The comparator's offset comes from 20 mismatch seeds of its block deck at tt. Every other
-  bench runs without mismatch, so the conversion figures carry no comparator offset.
+* Offset. The comparator's offset comes from 20 mismatch seeds of its block deck at tt. At ff_hot
+  it is larger (see the input range). Every other bench runs without mismatch, so the conversion
+  figures carry no comparator offset.
 * Settling. The worst group's step is further than 0.25 LSB from its settled value at its latch
   edge at every corner (listed as open in signoff/pending). The comparator also kicks the top
   plates while ckb is high, and about 1.9 mV of an 8 mV kick stays after ckb falls at tt. Both are in
@@ -431,9 +437,9 @@ Limits of the evidence
   bridge and the model add to every decision. Its clk-launched outputs take up to 3.7 ns at
   ss 1.6 V 100 C, which only delays the start of a conversion. The flow's LVS does not run as installed, so the routed
   controller has no LVS.
-* Crossings. At three 1.9 V crossings of process, temperature and passives the bootstraps reach
-  1.952 to 1.960 V, above the 1.95 V that the design holds its devices to (sweep/blocks.md). The
-  block benches of make sweep ran with the previous comparator and array.
+* Crossings. At 1.9 V crossings of each process with temperature the bootstraps exceed the 1.95 V
+  that the design holds its devices to, 1.952 to 1.960 V at the three of make sweep
+  (sweep/blocks.md). The block benches of make sweep ran with the previous comparator and array.
 
 Plots
 -----

@@ -7,8 +7,9 @@ R2-1 to R2-4, also found by hand. The first circuit was then read as a whole, wi
 sign-off run, which added R3-1 to R3-7. The signed-off converter with its drawn array was read the
 same way, with one-block decks at single corners and a held-out input sequence on a copy of the
 conversion bench, which added R4-1 to R4-9, and the plan for lower power was broken by hand, which
-added R5-1 to R5-5. Each line names the failing case, its severity, the fix and the
-run or test that covers it now. A case whose covering run is not built yet says so.
+added R5-1 to R5-5. A reading of the documents against block runs at ff_hot and at a 1.9 V supply
+added R6-1. Each line names the failing case, its severity, the fix and the run or test that
+covers it now. A case whose covering run is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -225,3 +226,9 @@ run or test that covers it now. A case whose covering run is not built yet says 
      - The tracking time of the sampling bench is taken again from the crossed conversions of
        make sweep.
      - sweep/conversions.md; sampling.sfdr_db
+   * - R6-1
+     - The documents gave the tt offset's margin and the bootstraps' 1.95 V for every condition.
+       ff_hot's worst offset samples use up the margin, and 1.9 V crossings exceed it.
+     - minor
+     - The datasheet and README name those conditions.
+     - no bench

@@ -67,7 +67,7 @@ manual.
 | largest bootstrap device voltage, transistors (V) | 1.860 | 1.757 | 1.943 | 1.95 | met |
 | largest forward bias of a bootstrap well junction, transistors (V) | -0.380 | -0.457 | 0.017 | 0.3 | met |
 | comparator noise at its input, .noise estimate, schematic (mV rms) | 0.221 | 0.194 | 0.277 | 0.5 | met |
-| comparator offset at the converter input, worst of 20 mismatch seeds, schematic (mV) | 6.56 | | | 10 | met |
+| comparator offset at the converter input, worst of 20 mismatch seeds, schematic (mV) | 6.56 | | | 10 | met at tt; at ff_hot the worst samples use up the margin |
 | comparator decision time at a 0.1 LSB input, schematic (ns) | 2.06 | 3.11 | 1.58 | | |
 | comparator energy per decision at 0.25 LSB / 100 mV, schematic (fJ) | 345 / 333 | 291 / 287 | 456 / 401 | | |
 | comparator power at 5 MS/s, 11 decisions a conversion, schematic (uW) | 19.0 | 16.0 | 25.1 | | |
@@ -92,7 +92,8 @@ half then carries 1.45 pF of bottom-plate wiring. The H dummy and the H groups o
 sample vcm, so the input sees 508 units against the 512 that the DAC steps span, and the full scale
 is 3.0 x 512/508 = 3.024 Vpp by design, about 12 mV beyond 1.5 V at each end. The comparator's
 offset over 20 mismatch seeds, referred to the input, and the full scale's margin at each end are
-held to the same 10 mV by two rows. Of the planted faults in tests/faults/, that run caught the
+held to the same 10 mV by two rows, the offset at tt only; at ff_hot its worst samples use up the
+margin. Of the planted faults in tests/faults/, that run caught the
 layout faults by LVS and dnl, the delay-line trim fault by delay_monotonic and the controller fault
 by logic_bench. The comparator fault, a reservoir drawn at a fifth of its area, took the model's
 SNDR to 55.84 dB at tt and 51.85 dB at ff_hot, but at ss_cold the starved comparator decides a
