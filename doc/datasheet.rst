@@ -435,7 +435,8 @@ Limits of the evidence
   earliest). Its outputs take at most 2.3 ns from ckb, which the co-simulation and the model use,
   and dec must arrive 1.40 ns before ckb falls, inside the 1.5 ns that the co-simulation's dec
   bridge and the model add to every decision. Its clk-launched outputs take up to 3.7 ns at
-  ss 1.6 V 100 C, which only delays the start of a conversion. The flow's LVS does not run as installed, so the routed
+  ss 1.6 V 100 C, which only delays the start of a conversion. These flow figures come from the
+  run of commit 55f6f59. The flow's LVS does not run as installed, so the routed
   controller has no LVS.
 * Crossings. At 1.9 V crossings of each process with temperature the bootstraps exceed the 1.95 V
   that the design holds its devices to, 1.952 to 1.960 V at the three of make sweep

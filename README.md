@@ -43,10 +43,12 @@ longer low time.
 Every bench of `signoff/ottsar.toml` simulates the DAC array as extracted from its layout
 (capacitance only), with the other blocks as schematics. The figures come from the sign-off run of
 `.ci/run` on a clean clone (`signoff run signoff/ottsar.toml` in `make test`, commit 9ae31d8,
-2026-12-20). signoff/ottsar.toml ended SIGNOFF OPEN, with only the settling row of signoff/pending
-failing, and signoff/dac_array.toml SIGNOFF PASS. The view of each row is given in its text: transistors on the extracted
-array, a block's schematic, or the model. doc/datasheet.rst gives the same figures as a reference
-manual.
+2026-12-20), except the controller's flow row, which comes from the run of commit 55f6f59
+(2026-12-21) on the present constraints. That later run's report holds the same figure for every
+other row. In it signoff/ottsar.toml ended SIGNOFF OPEN, with the settling row and the comparator
+fault failing, both listed in signoff/pending, and signoff/dac_array.toml SIGNOFF PASS. The view of
+each row is given in its text: transistors on the extracted array, a block's schematic, or the
+model. doc/datasheet.rst gives the same figures as a reference manual.
 
 | figure | tt | ss_cold | ff_hot | limit | state |
 |---|---|---|---|---|---|
@@ -81,7 +83,7 @@ manual.
 | DNL / INL with the corner's timing and nominal extracted weights, noise off, model (LSB) | 0.108 / 0.108 | 0.097 / 0.113 | 0.135 / 0.137 | 0.25 / 0.25 | met |
 | largest DNL / INL over 20 mismatch seeds, model with extracted weights (LSB) | 0.198 / 0.181 | | | 0.5 / 1 | met |
 | logic bench failures / unknown outputs after reset, Icarus | 0 / 0 | | | 0 / 0 | met |
-| controller after the stock flow: violations, setup and hold slack, setup for dec, at slow and fast with 5 % derate | 0, 0.114 ns, 0.115 ns, 1.38 ns | | | 0, at least 0, at least 0, at most 1.5 ns | met |
+| controller after the stock flow: violations, setup and hold slack, setup for dec, at slow and fast with 5 % derate | 0, 0.063 ns, 0.118 ns, 1.40 ns | | | 0, at least 0, at least 0, at most 1.5 ns | met |
 
 The DAC array is signed off on its own by `signoff run signoff/dac_array.toml` in the same run: DRC
 clean in the KLayout deck and in Magic's full rules, LVS matched, and a largest systematic bit-weight
@@ -124,16 +126,13 @@ sixteen integer codes fix the gain only to about 0.15 % (fs_range_codes_vpp prin
 figure). Two levels at +-1.6 V, beyond the full scale, convert to 1023 and 0 and stay out of the
 fits.
 
-`.ci/run` on a clean clone of commit 9ae31d8 with an empty HOME took 55 minutes of wall time on 8
-cores that other design runs shared, so its CPU-minutes were not measured. The conversion bench
-took 44 to 48 minutes a corner there, of which about 3.3 CPU-minutes are its block runs, so a 2-core
-machine would take well over an hour. That run exited non-zero, because the comparator fault was
-not counted as caught. The fault now stands in signoff/pending. No whole run has been made since,
-and a faults-only run on the commit that lists it was stopped before it finished, because it also
-reruns the conversion bench. The flow figures of the table come from that
-run, whose constraints gave dec 3.1 ns. The constraints now give it 3.15 ns, to cover the 3.11 ns
-decision at ss_cold of the same run, and `signoff sim signoff/ottsar.toml flow` on them gives
-0.063 ns of setup slack, 0.118 ns of hold slack and 1.40 ns of setup for dec.
+`.ci/run` on a clean clone of commit 55f6f59, with nothing beside it and an empty HOME, exited 0
+after 57.4 minutes of wall time on 8 cores that no other run shared. Under `/usr/bin/time -v` it
+took 364 CPU-minutes (360.1 user and 4.0 system), and its conversion bench took 48 to 50 minutes of
+wall time a corner. A 2-core machine would need at least 182 minutes, beyond the 120 minutes that CI
+allows, so the run time stands in signoff/pending. Its flow bench, on constraints that give dec
+3.15 ns to cover the 3.11 ns decision at ss_cold, gave the flow row of the table and up to 3.66 ns
+from clk to an output.
 
 `make sweep` ran its block benches outside CI on the array drawn before the vcm groups, with the
 comparator's static preamplifier. At the six crossings of sweep/blocks.md (commit c784fec) every
